@@ -1,0 +1,3 @@
+from dimpl.cli import main
+
+raise SystemExit(main())

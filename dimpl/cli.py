@@ -1,0 +1,37 @@
+"""The `dimpl` command, run as `python -m dimpl` from the project root with PYTHONPATH=."""
+import argparse
+import sys
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="dimpl", description=__doc__)
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    build = sub.add_parser("build", help="write build/gds/CELL.gds for each cell of the configuration")
+    build.add_argument("--config", default="signoff/dimpl.toml")
+    build.add_argument("cells", nargs="*", help="default: every cell of the configuration")
+
+    lef = sub.add_parser("lef", help="write build/views/lef/CELL.lef from each built GDS")
+    lef.add_argument("--config", default="signoff/dimpl.toml")
+    lef.add_argument("--out", default="build/views/lef")
+
+    check = sub.add_parser("check", help="own checks on the built GDS")
+    check.add_argument("what", choices=["template", "widths"])
+    check.add_argument("--config", default="signoff/dimpl.toml")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "build":
+            from dimpl import build as job
+            return job.main(args.config, args.cells)
+        if args.command == "lef":
+            from dimpl import lef as job
+            return job.main(args.config, args.out)
+        if args.what == "template":
+            from dimpl.checks import template as job
+        else:
+            from dimpl.checks import widths as job
+        return job.main(args.config)
+    except Exception as error:  # a check that cannot run fails, with its reason
+        print(f"dimpl {args.command}: FAIL: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
