@@ -17,10 +17,10 @@ MPB1 gn2 GATE VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
 MNB2 gp2 gn2 VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MPB2 gp2 gn2 VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
 * TG1 writes db into x0, TG2 writes db into x2 (two same-polarity nodes)
-TN1 x0 gp0 db VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-TP1 x0 gn0 db VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
-TN2 x2 gp2 db VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-TP2 x2 gn2 db VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MTN1 x0 gp0 db VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MTP1 x0 gn0 db VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MTN2 x2 gp2 db VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MTP2 x2 gn2 db VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
 * DICE core: xi pulled up by a PMOS gated by x(i-1), pulled down by an NMOS gated by x(i+1)
 MP0 x0 x3 VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
 MP1 x1 x0 VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
