@@ -1,0 +1,221 @@
+"""A cell is slices placed left to right on the template frame, plus the routes between them.
+
+`draw(cell, slices, pins, pin_size)` lays the slices on the column grid (rules.HALF):
+Activ, gate GatPoly, Cont and Metal1 straps; fixes the I/O pins; routes every signal net
+with dimpl.pcells.maze; and sizes the frame (dimpl/template.toml) to whole sites.
+"""
+from dimpl import template as row
+from dimpl.pcells import maze
+from dimpl.pcells import primitives as prim
+from dimpl.pcells import rules as r
+from dimpl.pcells.slices import RAILS
+
+N_BOTTOM = 400    # NMOS Activ bottom: tie Activ top (0.15) + Gat.d + Gat.c
+P_TOP = 3380      # PMOS Activ top: well-tie Activ bottom (3.63) - Gat.d - Gat.c
+FIRST_X = 260     # first contact column: its Activ keeps half Act.b from the cell side
+EDGE = r.CNT // 2 + r.ACT_ENC_CNT + r.ACT_SPACE // 2   # last contact column to the cell side
+
+
+def place(slices, gap=0):
+    """Columns [(x, kind, p, n, slice)] and Activ boxes; `gap` more HALF steps between slices."""
+    columns, activ, x = [], [], FIRST_X
+    for piece in slices:
+        start = x
+        for i, (p, n) in enumerate(zip(piece.p, piece.n)):
+            columns.append((x, "c" if i % 2 == 0 else "g", p, n, piece))
+            x += r.HALF
+        half = r.CNT // 2 + r.ACT_ENC_CNT
+        for tokens, y0, y1 in ((piece.p, P_TOP - piece.wp_nm, P_TOP), (piece.n, N_BOTTOM, N_BOTTOM + piece.wn_nm)):
+            for a, b in runs(tokens):
+                activ.append((start + a * r.HALF - half, y0, start + b * r.HALF + half, y1))
+        x += r.HALF * (1 + gap)  # a break: the next run starts two HALF steps on (Act.b between runs)
+    return columns, activ
+
+
+def runs(tokens):
+    """Index ranges of continuous diffusion, contact column to contact column. Diffusion
+    continues under a gate column only if it holds a gate."""
+    found, start = [], None
+    for i in range(0, len(tokens), 2):
+        if tokens[i] == "_":
+            continue
+        if start is None:
+            start = i
+        if i + 2 >= len(tokens) or tokens[i + 1] == "_" or tokens[i + 2] == "_":
+            found.append((start, i))
+            start = None
+    return found
+
+
+def contact_ys(y0, y1):
+    """Cont centres filling an Activ row (Cnt.b pitch, Cnt.c from its edges), centred."""
+    pitch = r.CNT + r.CNT_SPACE
+    n = max(1, (y1 - y0 - 2 * r.ACT_ENC_CNT + r.CNT_SPACE) // pitch)
+    first = (y0 + y1) // 2 - (n - 1) * pitch // 2
+    return [first + k * pitch for k in range(n)]
+
+
+def rail_edge(name):
+    t = row.load()["rails"]
+    y0, y1 = (prim.nm(v) for v in t["vdd_y_um" if name == "VDD" else "vss_y_um"])
+    return y0 if name == "VDD" else y1
+
+
+def fixed_shapes(columns, activ):
+    """Shapes that routing must keep clear of: [(layer, rect, net)] and each net's terminals."""
+    shapes, terminals = [], {}
+    for box in activ:
+        shapes.append(("Activ", box, None))
+    for x, kind, p, n, piece in columns:
+        ys = {"p": (P_TOP - piece.wp_nm, P_TOP), "n": (N_BOTTOM, N_BOTTOM + piece.wn_nm)}
+        if kind == "c":
+            for token, side in ((p, "p"), (n, "n")):
+                if token in (".", "_"):
+                    continue
+                centres = contact_ys(*ys[side])
+                for y in centres:
+                    shapes.append(("Cont", maze.box(x - 80, y - 80, x + 80, y + 80), token))
+                lo = min(centres) - r.CNT // 2 - r.M1_ENDCAP
+                hi = max(centres) + r.CNT // 2 + r.M1_ENDCAP
+                if token in RAILS:
+                    edge = rail_edge(token)
+                    lo, hi = min(lo, edge), max(hi, edge)
+                strap = maze.box(x - r.M1_W // 2, lo, x + r.M1_W // 2, hi)
+                shapes.append(("Metal1", strap, token))
+                if token not in RAILS:
+                    terminals.setdefault(token, []).append(("strap", strap))
+        else:
+            h = r.L // 2
+            if p != "_" and p == n:
+                shapes.append(("GatPoly", maze.box(x - h, ys["n"][0] - r.GAT_EXT, x + h, ys["p"][1] + r.GAT_EXT), p))
+                terminals.setdefault(p, []).append(("gate", (x, "pn", None, p)))
+                continue
+            if p != "_":
+                line = maze.box(x - h, ys["p"][0] - r.GAT_EXT, x + h, ys["p"][1] + r.GAT_EXT)
+                shapes.append(("GatPoly", line, p))
+                terminals.setdefault(p, []).append(("gate", (x, "p", line, p)))
+            if n != "_":
+                line = maze.box(x - h, ys["n"][0] - r.GAT_EXT, x + h, ys["n"][1] + r.GAT_EXT)
+                shapes.append(("GatPoly", line, n))
+                terminals.setdefault(n, []).append(("gate", (x, "n", line, n)))
+    return shapes, terminals
+
+
+def pad_candidates(x, side, line, ys):
+    """Places for a gate contact of the gate line at column x: on the line or jogged one
+    HALF step to either side, at each grid height; the poly runs from the line's end."""
+    h, pad, m1 = r.L // 2, r.POLY_PAD // 2, (r.CNT // 2, r.CNT // 2 + r.M1_ENDCAP)
+    out = []
+    for y in ys:
+        for dx in (0, -r.HALF, r.HALF):
+            px = x + dx
+            shapes = [("GatPoly", maze.box(px - pad, y - pad, px + pad, y + pad)),
+                      ("Cont", maze.box(px - 80, y - 80, px + 80, y + 80)),
+                      ("Metal1", maze.box(px - m1[0], y - m1[1], px + m1[0], y + m1[1]))]
+            if dx:
+                shapes.append(("GatPoly", maze.box(x - h, y - h, px, y + h)))
+            if side == "p" and y < line[1]:
+                shapes.append(("GatPoly", maze.box(x - h, y, x + h, line[1])))
+            elif side == "n" and y > line[3]:
+                shapes.append(("GatPoly", maze.box(x - h, line[3], x + h, y)))
+            elif side != "pn":
+                continue  # the pad would sit on the gate's own Activ side
+            out.append(maze.Pad((px, y), shapes, dx != 0))
+    return out
+
+
+class PadBoard(maze.Board):
+    """The Board with the kit's cross-layer rules for a gate contact: Cont on GatPoly keeps
+    Cnt.e from Activ and Cnt.b from other Cont; GatPoly keeps Gat.d from Activ."""
+
+    def clear(self, layer, rect, net, space=None, against=None):
+        if against is None and layer == "Cont":
+            if not super().clear("Cont", rect, net, r.CNT_POLY_TO_ACT, against="Activ"):
+                return False
+        if against is None and layer == "GatPoly" and not super().clear("GatPoly", rect, net, r.GAT_TO_ACT, against="Activ"):
+            return False
+        return super().clear(layer, rect, net, space, against)
+
+
+def draw(cell, slices, pins, pin_size, gap=0):
+    """pins: {net: (x0, y0)} lower-left corner of each I/O pin; pin_size: (w, h) nm."""
+    columns, activ = place(slices, gap)
+    width = prim.cell_width_nm(columns[-1][0] + EDGE)
+    shapes, terminals = fixed_shapes(columns, activ)
+    board = PadBoard()
+    for layer, rect, net in shapes:
+        # A gate line's own extension may touch its Activ: Gat.d is checked on pads only.
+        board.add(layer, rect, net)
+    for name in ("VSS", "VDD"):
+        y = rail_edge(name)
+        board.add("Metal1", maze.box(0, y - 440 if name == "VSS" else y, width, y if name == "VSS" else y + 440), name)
+    xs = maze.grid(r.M1_W, width - r.M1_W)
+    ys = maze.grid(rail_edge("VSS") + r.M1_SPACE + r.M1_W // 2, rail_edge("VDD") - r.M1_SPACE - r.M1_W // 2)
+    pin_boxes = {}
+    for name, (x0, y0) in pins.items():
+        pin_boxes[name] = maze.box(x0, y0, x0 + pin_size[0], y0 + pin_size[1])
+        board.add("Metal1", pin_boxes[name], name)
+        terminals.setdefault(name, []).append(("strap", pin_boxes[name]))
+    pads = place_pads(board, terminals, ys)
+    nets = {}
+    for name, terms in sorted(terminals.items(), key=lambda kv: (spread(kv[1]), kv[0])):
+        nets[name] = [terminal(t, ys, xs, pads) for t in terms]
+    try:
+        laid = maze.route(board, xs, ys, nets)
+    except maze.RouteError as error:  # draw what there is, for a look, then fail
+        laid = error.partial
+        draw_shapes(cell, shapes, activ, laid, pads, pin_boxes, width)
+        raise
+    for (name, _), pad in pads.items():
+        laid.setdefault(name, []).extend(pad.shapes)
+    draw_shapes(cell, shapes, activ, laid, {}, pin_boxes, width)
+    return width
+
+
+def draw_shapes(cell, shapes, activ, laid, pads, pin_boxes, width):
+    for layer, rect, net in shapes:
+        if layer != "Activ":
+            prim.rect(cell, f"{layer}.drawing", *rect)
+    for box in activ:
+        prim.rect(cell, "Activ.drawing", *box)
+    for items in [*laid.values(), *(pad.shapes for pad in pads.values())]:
+        for layer, rect in items:
+            prim.rect(cell, f"{layer}.drawing", *rect)
+    for name, b in pin_boxes.items():
+        prim.rect(cell, "Metal1.pin", *b)
+        prim.label(cell, name, (b[0] + b[2]) // 2, (b[1] + b[3]) // 2)
+    prim.frame(cell, width)
+
+
+def spread(terms):
+    xs = [t[1][0] for t in terms]
+    return max(xs) - min(xs)
+
+
+def terminal(t, ys, xs, pads):
+    kind, data = t
+    if kind == "strap":
+        x0, y0, x1, y1 = data
+        return maze.Terminal(points={(x, y) for x in xs for y in ys if x0 <= x <= x1 and y0 <= y <= y1})
+    return maze.Terminal(points={pads[(data[3], data[0])].point})
+
+
+def place_pads(board, terminals, ys):
+    """Lay one gate contact per gate before any wire: a PMOS gate's as high as it may go, an
+    NMOS gate's as low, a shared gate's near the middle, on its line where it can."""
+    mid = sum(ys) / len(ys)
+    order = {"p": lambda pad: (-pad.point[1], pad.shifted), "n": lambda pad: (pad.point[1], pad.shifted),
+             "pn": lambda pad: (pad.point[1], pad.shifted)}
+    gates = [(name, data) for name, terms in sorted(terminals.items()) for kind, data in terms if kind == "gate"]
+    # Split gates first: they have the fewest places.
+    gates.sort(key=lambda g: (g[1][1] == "pn", g[1][0], g[0]))
+    pads = {}
+    for name, (x, side, line, _) in gates:
+        candidates = sorted(pad_candidates(x, side, line, ys), key=order[side])
+        pad = next((c for c in candidates if all(board.clear(l, rect, name) for l, rect in c.shapes)), None)
+        if pad is None:
+            raise maze.RouteError(f"{name}: no legal gate contact at x {x / 1000:.2f} um")
+        for layer, rect in pad.shapes:
+            board.add(layer, rect, name)
+        pads[(name, x)] = pad
+    return pads

@@ -1,0 +1,296 @@
+"""A small maze router for the wires inside a cell: Metal1 and Metal2 on a grid, Via1
+between them, and a gate contact (a GatPoly pad) chosen among its legal places.
+
+Every shape is checked against the shapes of other nets with the kit's spacing rules
+(rules.py) as it is laid, so a route that is found is clean in those rules by
+construction; the kit's DRC deck still judges the result. Nets are routed one at a time,
+terminal by terminal (A*, fixed tie-breaks); a net that finds no way is moved to the front
+and all are routed again, a fixed number of times.
+"""
+import heapq
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from dimpl.pcells import rules as r
+
+STEP = 130                      # grid step (nm), half a contact-to-gate distance
+SPACE = {"Metal1": r.M1_SPACE, "Metal2": 210, "Via1": 220, "GatPoly": r.GAT_SPACE, "Cont": r.CNT_SPACE}
+WIDTH = {"Metal1": r.M1_W, "Metal2": r.M2_W}
+# Metal1 runs across (joining PMOS to NMOS), Metal2 along the row, as the kit's routing
+# directions have them; a Via1 costs as much as a few steps.
+COST = {("Metal1", "v"): 1.0, ("Metal1", "h"): 1.6, ("Metal2", "h"): 1.2, ("Metal2", "v"): 2.5,
+        "via": 4.0, "turn": 0.3}
+TRACE = False
+ROUNDS = 25                     # negotiation rounds before giving up (a count)
+
+
+class RouteError(Exception):
+    pass
+
+
+def box(x0, y0, x1, y1):
+    return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+class Board:
+    """Shapes by layer, each owned by a net (None for shapes that belong to no net)."""
+
+    def __init__(self):
+        self.shapes = {}
+        self._arrays = {}
+
+    def add(self, layer, rect, net):
+        self.shapes.setdefault(layer, []).append((rect, net))
+        self._arrays.pop(layer, None)
+
+    def array(self, layer):
+        if layer not in self._arrays:
+            items = self.shapes.get(layer, [])
+            rects = np.array([s[0] for s in items], dtype=float).reshape(-1, 4)
+            nets = [s[1] for s in items]
+            self._arrays[layer] = (rects, nets)
+        return self._arrays[layer]
+
+    def clear(self, layer, rect, net, space=None, against=None):
+        """True if rect keeps `space` from every shape of another net on `against` (default: layer)."""
+        rects, nets = self.array(against or layer)
+        if not len(rects):
+            return True
+        space = SPACE[layer] if space is None else space
+        dx = np.maximum(0, np.maximum(rects[:, 0] - rect[2], rect[0] - rects[:, 2]))
+        dy = np.maximum(0, np.maximum(rects[:, 1] - rect[3], rect[1] - rects[:, 3]))
+        close = np.hypot(dx, dy) < space
+        return not any(close[i] and (nets[i] != net or net is None) for i in np.flatnonzero(close))
+
+    def conflicts(self, layer, rect, net):
+        """Nets (other than net) whose shapes on layer come closer than the layer's spacing."""
+        rects, nets = self.array(layer)
+        if not len(rects):
+            return set()
+        dx = np.maximum(0, np.maximum(rects[:, 0] - rect[2], rect[0] - rects[:, 2]))
+        dy = np.maximum(0, np.maximum(rects[:, 1] - rect[3], rect[1] - rects[:, 3]))
+        close = np.flatnonzero(np.hypot(dx, dy) < SPACE[layer])
+        return {nets[i] for i in close if nets[i] != net}
+
+    def remove_net(self, net):
+        for layer in self.shapes:
+            self.shapes[layer] = [item for item in self.shapes[layer] if item[1] != net]
+        self._arrays = {}
+
+    def snapshot(self):
+        return {layer: list(items) for layer, items in self.shapes.items()}
+
+    def restore(self, shapes):
+        self.shapes = {layer: list(items) for layer, items in shapes.items()}
+        self._arrays = {}
+
+
+@dataclass
+class Pad:
+    """One legal place for a gate contact: the shapes it adds, and its Metal1 point."""
+    point: tuple
+    shapes: list          # [(layer, rect)]
+    shifted: bool = False  # jogged off its gate line
+
+
+@dataclass
+class Terminal:
+    points: set = field(default_factory=set)   # Metal1 grid points already of the net
+    pads: list = field(default_factory=list)   # or candidate pads, of which one is laid
+
+
+def wire(layer, a, b):
+    """The rectangle of a straight wire between two grid points, with square ends."""
+    h = WIDTH[layer] // 2
+    return box(min(a[0], b[0]) - h, min(a[1], b[1]) - h, max(a[0], b[0]) + h, max(a[1], b[1]) + h)
+
+
+def via_shapes(point):
+    """Via1 with its Metal1 and Metal2 landings (V1.c/V1.c1, M2.c/M2.c1), long side vertical."""
+    x, y = point
+    h = r.V1 // 2
+    m1 = (h + r.M1_ENC_V1, h + r.M1_ENDCAP_V1)
+    m2 = (h + r.M2_ENC_V1, h + r.M2_ENDCAP_V1)
+    options = []
+    for flip in (False, True):
+        a1 = (m1[1], m1[0]) if flip else m1
+        a2 = (m2[1], m2[0]) if flip else m2
+        options.append([("Via1", box(x - h, y - h, x + h, y + h)),
+                        ("Metal1", box(x - a1[0], y - a1[1], x + a1[0], y + a1[1])),
+                        ("Metal2", box(x - a2[0], y - a2[1], x + a2[0], y + a2[1]))])
+    return options
+
+
+class Router:
+    """Routes on a fixed board (hard obstacles) plus other nets' wires (soft: crossing one
+    costs `present` now and the place's history later), as in negotiated-congestion routing."""
+
+    def __init__(self, board, xs, ys, wires=None):
+        self.board = board
+        self.xs, self.ys = list(xs), list(ys)
+        self.laid = {}     # net -> list of (layer, rect) laid by routing
+        self.wires = wires if wires is not None else Board()
+        self.present = 0.0
+        self.history = {}
+
+    def legal(self, net, shapes):
+        return all(self.board.clear(layer, rect, net) for layer, rect in shapes)
+
+    def lay(self, net, shapes, fixed=False):
+        """Pads are fixed (hard for all); wires are soft until the routing settles."""
+        for layer, rect in shapes:
+            (self.board if fixed else self.wires).add(layer, rect, net)
+            self.laid.setdefault(net, []).append((layer, rect))
+
+    def penalty(self, net, shapes, state):
+        crossed = set()
+        for layer, rect in shapes:
+            if layer in ("Metal1", "Metal2", "Via1"):
+                crossed |= self.wires.conflicts(layer, rect, net)
+        return self.present * len(crossed) + self.history.get(state, 0.0)
+
+    def neighbours(self, net, state):
+        x, y, layer = state
+        i, j = self.xs.index(x), self.ys.index(y)
+        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            if 0 <= i + di < len(self.xs) and 0 <= j + dj < len(self.ys):
+                nxt = (self.xs[i + di], self.ys[j + dj])
+                shape = wire(layer, (x, y), nxt)
+                if self.board.clear(layer, shape, net):
+                    step = [(layer, shape)]
+                    state2 = (nxt[0], nxt[1], layer)
+                    yield state2, COST[(layer, "h" if di else "v")] + self.penalty(net, step, state2), step
+        other = "Metal2" if layer == "Metal1" else "Metal1"
+        for option in via_shapes((x, y)):
+            if self.legal(net, option):
+                state2 = (x, y, other)
+                yield state2, COST["via"] + self.penalty(net, option, state2), option
+                break
+
+    def search(self, net, sources, targets):
+        """A* from Metal1 points `sources` to any target point (Metal1). Returns (shapes, end)."""
+        goal = set(targets)
+
+        cheapest = min(c for k, c in COST.items() if isinstance(k, tuple))
+
+        def h(state):
+            return cheapest * min(abs(state[0] - t[0]) + abs(state[1] - t[1]) for t in goal) / STEP
+
+        frontier, seen, count = [], {}, 0
+        for p in sorted(sources):
+            state = (p[0], p[1], "Metal1")
+            heapq.heappush(frontier, (h(state), count, 0.0, state, None, None))
+            count += 1
+        came = {}
+        while frontier:
+            _, _, g, state, parent, shapes = heapq.heappop(frontier)
+            if state in seen:
+                continue
+            seen[state] = g
+            came[state] = (parent, shapes)
+            if state[2] == "Metal1" and (state[0], state[1]) in goal:
+                path, cur = [], state
+                while came[cur][0] is not None:
+                    path.extend(came[cur][1])
+                    cur = came[cur][0]
+                return path, (state[0], state[1])
+            for nxt, cost, shapes in self.neighbours(net, state):
+                if nxt not in seen:
+                    turn = COST["turn"] if parent and (parent[0] != state[0]) != (state[0] != nxt[0]) else 0.0
+                    heapq.heappush(frontier, (g + cost + turn + h(nxt), count, g + cost + turn, nxt, state, shapes))
+                    count += 1
+        return None, None
+
+    def route_net(self, net, terminals):
+        """Join the terminals of one net; pads are laid as they are reached."""
+        first, rest = terminals[0], terminals[1:]
+        tree = set(first.points)
+        if not tree:
+            pad = next((p for p in first.pads if self.legal(net, p.shapes)), None)
+            if pad is None:
+                raise RouteError(f"{net}: no legal gate contact")
+            self.lay(net, pad.shapes, fixed=True)
+            tree = {pad.point}
+        pending = list(rest)
+        while pending:
+            best = None
+            for k, term in enumerate(pending):
+                targets = set(term.points) | {p.point for p in term.pads if self.legal(net, p.shapes)}
+                if not targets:
+                    raise RouteError(f"{net}: a terminal has no legal access")
+                d = min(abs(a[0] - b[0]) + abs(a[1] - b[1]) for a in tree for b in targets)
+                if best is None or d < best[0]:
+                    best = (d, k, targets)
+            _, k, targets = best
+            term = pending.pop(k)
+            path, end = self.search(net, tree, targets)
+            if path is None:
+                raise RouteError(f"{net}: no way to a terminal")
+            if end not in term.points:
+                pad = next(p for p in term.pads if p.point == end and self.legal(net, p.shapes))
+                self.lay(net, pad.shapes, fixed=True)
+            self.lay(net, path)
+            tree |= self.points_of(path) | {end}
+        return tree
+
+    def points_of(self, shapes):
+        """Metal1 grid points covered by laid Metal1 wires (to branch from)."""
+        pts = set()
+        for layer, (x0, y0, x1, y1) in shapes:
+            if layer != "Metal1":
+                continue
+            for x in self.xs:
+                if x0 <= x <= x1:
+                    for y in self.ys:
+                        if y0 <= y <= y1:
+                            pts.add((x, y))
+        return pts
+
+
+def route(board, xs, ys, nets):
+    """nets: {name: [Terminal]}. Returns {net: shapes}. Negotiated congestion: every net is
+    routed again each round, crossing others' wires at a growing price, until none cross."""
+    router = Router(board, xs, ys)
+    order = list(nets)
+    for round_ in range(ROUNDS):
+        router.present = 0.5 * (1.6 ** round_)
+        for name in order:
+            router.wires.remove_net(name)
+            router.laid.pop(name, None)
+            router.route_net(name, nets[name])
+        crossed = crossings(router)
+        if TRACE:
+            print(f'round {round_}: {len(crossed)} crossings', sorted({n for n, _ in crossed}))
+            if round_ == ROUNDS - 1:
+                for net, shapes in router.laid.items():
+                    for layer, rect in shapes:
+                        if layer in ("Metal1", "Metal2", "Via1"):
+                            other = router.wires.conflicts(layer, rect, net)
+                            if other:
+                                print("  ", net, layer, rect, "vs", other)
+        if not crossed:
+            return router.laid
+        for name, state in crossed:
+            router.history[state] = router.history.get(state, 0.0) + 1.0
+    error = RouteError(f"wires still cross after {ROUNDS} rounds: " + ", ".join(sorted({n for n, _ in crossed})))
+    error.partial = router.laid
+    raise error
+
+
+def crossings(router):
+    """(net, grid state) of every wire shape that comes too close to another net's wire."""
+    found = []
+    for net, shapes in router.laid.items():
+        for layer, rect in shapes:
+            if layer in ("Metal1", "Metal2", "Via1") and router.wires.conflicts(layer, rect, net):
+                cx, cy = (rect[0] + rect[2]) // 2, (rect[1] + rect[3]) // 2
+                gx = min(router.xs, key=lambda x: abs(x - cx))
+                gy = min(router.ys, key=lambda y: abs(y - cy))
+                found.append((net, (gx, gy, layer if layer != "Via1" else "Metal1")))
+    return found
+
+
+def grid(lo, hi):
+    return range(int(math.ceil(lo / STEP)) * STEP, hi + 1, STEP)

@@ -1,0 +1,33 @@
+"""Design-rule numbers that the generator draws to, in nm, each named by its rule in
+the kit's layout rules (SG13G2 Layout Rules, sections 5.5 to 5.19)."""
+
+L = 130                 # Gat.a1: 1.2 V NFET and PFET channel length (the [tid] l_um)
+GAT_EXT = 180           # Gat.c: GatPoly end cap over Activ
+GAT_SPACE = 180         # Gat.b: GatPoly space
+GAT_TO_ACT = 70         # Gat.d: GatPoly space to Activ
+ACT_SPACE = 210         # Act.b: Activ space
+CNT = 160               # Cnt.a: Cont width (fixed)
+CNT_SPACE = 180         # Cnt.b: Cont space
+ACT_ENC_CNT = 70        # Cnt.c: Activ enclosure of Cont
+POLY_ENC_CNT = 70       # Cnt.d: GatPoly enclosure of Cont
+CNT_POLY_TO_ACT = 140   # Cnt.e: Cont on GatPoly space to Activ
+CNT_ACT_TO_POLY = 110   # Cnt.f: Cont on Activ space to GatPoly
+M1_W = 160              # M1.a: Metal1 width
+M1_SPACE = 180          # M1.b: Metal1 space
+M1_ENDCAP = 50          # M1.c1: Metal1 end-cap enclosure of Cont
+V1 = 190                # V1.a: Via1 width (fixed)
+M1_ENC_V1 = 10          # V1.c: Metal1 enclosure of Via1
+M1_ENDCAP_V1 = 50       # V1.c1: Metal1 end-cap enclosure of Via1
+M2_W = 200              # M2.a: Metal2 width
+M2_ENC_V1 = 5           # M2.c: Metal2 enclosure of Via1
+M2_ENDCAP_V1 = 50       # M2.c1: Metal2 end-cap enclosure of Via1
+
+# Derived pitches of the generator's column grid.
+# A contact column and the next gate column are HALF apart: half a Cont, Cnt.f, half a gate,
+# rounded up to 10 nm (255 -> 260).
+HALF = 260
+assert HALF >= CNT // 2 + CNT_ACT_TO_POLY + L // 2
+# Two diffusion runs end to end: Cont, two Cnt.c and Act.b fit in two HALF steps.
+assert 2 * HALF >= CNT + 2 * ACT_ENC_CNT + ACT_SPACE
+POLY_PAD = CNT + 2 * POLY_ENC_CNT           # square GatPoly under a gate contact
+V1_LANDING = V1 + 2 * M1_ENC_V1             # Metal1 width under a Via1
