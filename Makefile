@@ -1,0 +1,44 @@
+# dimpl: build every cell and view into build/, run the own checks, sign off.
+# Run from the project root. dimpl is never installed: every recipe runs this tree's package
+# with PYTHONPATH=., so a fault patched into a copy of the project is what that copy builds.
+# Targets read what the ones before them in `all` wrote; `make views` is the only writer of
+# views/ and never runs in CI.
+
+PYTHON ?= build/venv/bin/python
+DIMPL = PYTHONPATH=. $(PYTHON) -m dimpl
+CONFIG = signoff/dimpl.toml
+# extracted for the injection bench: the DICE latch and its kit reference
+EXTRACT_CELLS = dimpl_latdice_1 sg13g2_dlhq_1
+
+.PHONY: all gds lef checks extract views test clean
+# the steps are ordered, not independent: each reads what the one before wrote
+.NOTPARALLEL:
+
+all: gds lef checks extract
+
+gds:
+	$(DIMPL) build
+
+lef:
+	$(DIMPL) lef --out build/views/lef
+
+checks:
+	$(DIMPL) check template
+	$(DIMPL) check widths
+
+extract:
+	signoff extract $(CONFIG) $(EXTRACT_CELLS)
+
+views:
+	mkdir -p views/lef
+	cp build/views/lef/*.lef views/lef/
+
+# signoff's exit code is the recipe's: OPEN and PASS exit 0, FAIL 1 (make then stops non-zero)
+test:
+	PYTHONPATH=. $(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory checks
+	signoff run $(CONFIG)
+
+# everything under build/ but the venv
+clean:
+	rm -rf $(filter-out build/venv,$(wildcard build/*))

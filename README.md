@@ -1,0 +1,66 @@
+# dimpl
+
+dimpl draws, checks and characterises upset-hardened latches and flip-flops for IHP SG13G2.
+It is a Python library on klayout.db. Its cells sit in 3.78 um rows and abut sg13g2_stdcell.
+
+It is for the designer of a detector read-out ASIC whose configuration registers must keep
+their value when a particle strikes two storage nodes at once (DICE and F-DICE storage).
+
+## Use
+
+From the project root:
+
+```
+make          # builds every cell and view into build/
+make test     # the tests and own checks, then signoff run signoff/dimpl.toml
+```
+
+The last line that `signoff run` prints is the verdict:
+
+| last line | meaning | exit |
+|---|---|---|
+| SIGNOFF PASS | every check passed; only this is signed off | 0 |
+| SIGNOFF OPEN | every failing item is on signoff/pending; not signed off | 0 |
+| SIGNOFF FAIL | an item failed that signoff/pending does not hold | 1 |
+
+`make views` copies the built views into views/ (the committed ones). CI never runs it.
+`bash .ci/run` installs what the build uses, then runs `make` and `make test`, as CI does.
+
+## Needs
+
+1. `signoff`, the machine's sign-off command: a tool the project needs; it judges, it builds nothing.
+2. Python 3.11 or later with KLayout's Python module (`klayout`), numpy, liberty-parser and pytest,
+   in build/venv (`.ci/run` makes it from pyproject.toml). dimpl itself is never installed:
+   every recipe runs `python -m dimpl` with PYTHONPATH=.
+3. ngspice, Magic and netgen, used by signoff; ngspice also runs the benches.
+4. `$PDK_ROOT` holding ihp-sg13g2, and `$FLOW_HOME` (OpenROAD-flow-scripts' flow folder).
+5. GNU make.
+
+## Where things are
+
+| path | what |
+|---|---|
+| dimpl/ | the package: row template (template.toml), kit layers (tech.py), PCells, LEF writer, own checks, `dimpl` command |
+| cells/CELL/ | CELL.cdl, the schematic, written by hand; CELL.toml, pins, function and PCell parameters |
+| views/ | committed views (lef/; lib/, verilog/ and datasheets/ to come), written only by `make views` |
+| benches/ | plain ngspice decks and the strike benches |
+| signoff/ | dimpl.toml (implementation), dimpl.limits.toml (specification, locked), pending (open items) |
+| tests/ | pytest; cases/ (inputs the project writes), fixtures/, faults/ (deliberate-bug patches) |
+| docs/ | study reports, review table (docs/review.md) |
+| build/ | everything built: gds/, views/, extracted/, signoff/; never committed |
+
+## Cells
+
+| cell | what it is | state |
+|---|---|---|
+| dimpl_latdice_1 | D latch, DICE storage | schematic and benches; layout being drawn |
+| dimpl_lattdice_1 | D latch, TDICE storage | planned |
+| dimpl_dfdice_1 | D flip-flop, DICE master and slave | planned |
+| dimpl_dftdice_1 | D flip-flop, F-DICE | planned |
+| dimpl_dftdice_2 | F-DICE, stronger Q | planned |
+| dimpl_dfdicehl_1 | plain master, DICE slave | planned |
+| dimpl_dfdmrsl_1 | plain master, two plain slaves, C-element on Q | planned |
+| dimpl_celem_1 | Muller C-element | planned |
+| dimpl_dftdicerf_1 | F-DICE with a refresh mux on D | planned |
+
+signoff/pending lists every cell, view, study and fault not built yet.
