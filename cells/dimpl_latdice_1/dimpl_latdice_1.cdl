@@ -3,9 +3,11 @@
 * Q = D while GATE=1; x0 = x2 = !D, x1 = x3 = D; Q = !x0.
 .SUBCKT dimpl_latdice_1 D GATE Q VDD VSS
 *.PININFO D:I GATE:I Q:O VDD:B VSS:B
-* input inverter: db = !D
-MNI db D VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-MPI db D VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+* input inverter: db = !D, two fingers each side of one db drain
+MNI0 db D VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MNI1 db D VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MPI0 db D VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MPI1 db D VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
 * clock driver a, for TG1 and MC0 only: gn0 = !GATE, gp0 = GATE
 MNA1 gn0 GATE VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MPA1 gn0 GATE VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
@@ -26,13 +28,13 @@ MP0 x0 x3 VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
 MP1 x1 x0 VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
 MP2 x2 x1 VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
 MP3 x3 x2 VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
-MN0 m0 x1 VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN1 x1 x2 VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN2 m2 x3 VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN3 x3 x0 VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN0 m0 x1 VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MN1 x1 x2 VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MN2 m2 x3 VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MN3 x3 x0 VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 * N1 and N2 of the plan: cut the pull-down of the written nodes while they are written
-MC0 x0 gn0 m0 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MC2 x2 gn2 m2 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MC0 x0 gn0 m0 VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MC2 x2 gn2 m2 VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 * output inverter: Q = !x0
 MNQ Q x0 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MPQ Q x0 VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1

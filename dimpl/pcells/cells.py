@@ -8,10 +8,11 @@ from dimpl import template as row
 from dimpl.pcells import maze
 from dimpl.pcells import primitives as prim
 from dimpl.pcells import rules as r
+from dimpl.pcells import slices as S
 from dimpl.pcells.slices import RAILS
 
-N_BOTTOM = 400    # NMOS Activ bottom: tie Activ top (0.15) + Gat.d + Gat.c
-P_TOP = 3380      # PMOS Activ top: well-tie Activ bottom (3.63) - Gat.d - Gat.c
+N_BOTTOM = 480    # NMOS Activ bottom: the tie's pSD top (0.18) + pSD.j (pSD to an NFET gate, 0.30)
+P_TOP = 3300      # PMOS Activ top: the PMOS pSD top (3.60) - pSD.i (pSD enclosure of a PFET gate, 0.30)
 FIRST_X = 260     # first contact column: its Activ keeps half Act.b from the cell side
 EDGE = r.CNT // 2 + r.ACT_ENC_CNT + r.ACT_SPACE // 2   # last contact column to the cell side
 
@@ -128,7 +129,9 @@ class PadBoard(maze.Board):
     """The Board with the kit's cross-layer rules for a gate contact: Cont on GatPoly keeps
     Cnt.e from Activ and Cnt.b from other Cont; GatPoly keeps Gat.d from Activ."""
 
-    def clear(self, layer, rect, net, space=None, against=None):
+    def clear(self, layer, rect, net, space=None, against=None, same_net=False):
+        if same_net:
+            return super().clear(layer, rect, net, space, against, same_net)
         if against is None and layer == "Cont":
             if not super().clear("Cont", rect, net, r.CNT_POLY_TO_ACT, against="Activ"):
                 return False
@@ -137,9 +140,47 @@ class PadBoard(maze.Board):
         return super().clear(layer, rect, net, space, against)
 
 
+def latch(storage):
+    """The D latch family: slices and pin places. Storage "DICE": two transmission gates,
+    each with its own clock driver (one hit on an inner clock node opens one gate only), a
+    DICE core whose written nodes x0 and x2 are cut from their pull-downs while written,
+    an input inverter and an output inverter (Q = !x0). Each slice is drawn PMOS row first,
+    NMOS row beside it, so every PMOS-to-NMOS join runs through the open channel."""
+    if storage != "DICE":
+        raise ValueError(f"latch storage {storage!r} is not drawn yet")
+    wp, wn = 420, 640
+    pieces = [
+        S.clock_driver("drva", "GATE", "gn0", "gp0", 640, 500),
+        S.transmission_gate("tg1", "db", "x0", "gn0", "gp0", wp, wn),
+        S.dice_core("core0", "x3", "x0", "x1", "x2", "gn0", wp, wn),
+        S.dice_core("core2", "x1", "x2", "x3", "x0", "gn2", wp, wn),
+        S.transmission_gate("tg2", "x2", "db", "gn2", "gp2", wp, wn),
+        S.clock_driver("drvb", "GATE", "gn2", "gp2", 640, 500),
+        S.Slice("in", S.row("VDD D db D VDD"), S.row("VSS D db D VSS"), wp, wn),
+        S.inverter("out", "x0", "Q", 1120, 740),
+    ]
+    slices = [half for piece in pieces for half in S.split(piece)]
+    # Each pin sits over the channel at a gate column of its net: (slice, token index).
+    pins = {"GATE": ("drva_p", 1), "D": ("in_p", 1), "Q": ("out_p", 2)}
+    return slices, pins
+
+
+def pin_places(columns, pins, pin_size):
+    """{net: (x0, y0)}: each pin centred on its column, in the middle of the channel."""
+    out = {}
+    middle = (N_BOTTOM + P_TOP) // 2
+    for net, (name, index) in pins.items():
+        xs = [c[0] for c in columns if c[4].name == name]
+        if not xs:
+            raise ValueError(f"pin {net}: no slice {name}")
+        out[net] = (xs[index] - pin_size[0] // 2, middle - pin_size[1] // 2)
+    return out
+
+
 def draw(cell, slices, pins, pin_size, gap=0):
-    """pins: {net: (x0, y0)} lower-left corner of each I/O pin; pin_size: (w, h) nm."""
+    """pins: {net: (slice name, token index)}, where each I/O pin sits; pin_size: (w, h) nm."""
     columns, activ = place(slices, gap)
+    pins = pin_places(columns, pins, pin_size)
     width = prim.cell_width_nm(columns[-1][0] + EDGE)
     shapes, terminals = fixed_shapes(columns, activ)
     board = PadBoard()
@@ -168,6 +209,7 @@ def draw(cell, slices, pins, pin_size, gap=0):
         raise
     for (name, _), pad in pads.items():
         laid.setdefault(name, []).extend(pad.shapes)
+    tidy(laid, shapes, pin_boxes, width)
     draw_shapes(cell, shapes, activ, laid, {}, pin_boxes, width)
     return width
 
@@ -182,9 +224,83 @@ def draw_shapes(cell, shapes, activ, laid, pads, pin_boxes, width):
         for layer, rect in items:
             prim.rect(cell, f"{layer}.drawing", *rect)
     for name, b in pin_boxes.items():
+        prim.rect(cell, "Metal1.drawing", *b)
         prim.rect(cell, "Metal1.pin", *b)
         prim.label(cell, name, (b[0] + b[2]) // 2, (b[1] + b[3]) // 2)
     prim.frame(cell, width)
+
+
+MIN_AREA = {"Metal1": 90000, "Metal2": 144000}   # M1.d 0.09 um2, M2.d 0.144 um2
+
+
+def tidy(laid, shapes, pin_boxes, width):
+    """Within each net, fill gaps and notches narrower than the layer's spacing (M1.b, M2.b,
+    Gat.b count them as faults), and grow any metal piece under the least area (M1.d, M2.d).
+    Each added shape keeps the rules to other nets' shapes (and GatPoly keeps Gat.d from
+    Activ), or the cell fails to build."""
+    import klayout.db as db
+    owned = {}
+    for layer, rect, net in shapes:
+        if layer in ("Metal1", "GatPoly") and net not in RAILS:
+            owned.setdefault((layer, net), []).append(rect)
+    for net, b in pin_boxes.items():
+        owned.setdefault(("Metal1", net), []).append(b)
+    for net, items in laid.items():
+        for layer, rect in items:
+            if layer in ("Metal1", "Metal2", "GatPoly"):
+                owned.setdefault((layer, net), []).append(rect)
+    check = PadBoard()
+    for layer, rect, net in shapes:
+        if layer == "Activ":
+            check.add(layer, rect, net)
+    for (layer, net), rects in owned.items():
+        for rect in rects:
+            check.add(layer, rect, net)
+    for name in ("VSS", "VDD"):
+        y = rail_edge(name)
+        check.add("Metal1", maze.box(0, y - 440 if name == "VSS" else y, width, y if name == "VSS" else y + 440), name)
+
+    def add(layer, net, rect, what):
+        if not check.clear(layer, rect, net):
+            raise maze.RouteError(f"{net}: {layer} {what} at {rect} would crowd another shape")
+        check.add(layer, rect, net)
+        laid.setdefault(net, []).append((layer, rect))
+
+    for (layer, net), rects in sorted(owned.items()):
+        half = maze.SPACE[layer] // 2
+        region = db.Region([db.Box(*rect) for rect in rects]).merged()
+        for _ in range(2):  # close, grow, close again (a growth may leave a notch)
+            closed = region.sized(half).sized(-half)
+            for poly in (closed - region).each():
+                b = poly.bbox()
+                add(layer, net, (b.left, b.bottom, b.right, b.top), "notch filler")
+            region = closed
+            if layer not in MIN_AREA:
+                break
+            grown = []
+            for poly in region.each():
+                if poly.area() < MIN_AREA[layer]:
+                    rect = next((c for c in growths(poly.bbox(), MIN_AREA[layer]) if check.clear(layer, c, net)), None)
+                    if rect is None:
+                        raise maze.RouteError(f"{net}: a {layer} piece at {poly.bbox()} is under the least area and cannot grow")
+                    add(layer, net, rect, "growth")
+                    grown.append(db.Box(*rect))
+            region = (region + db.Region(grown)).merged()
+
+
+def growths(box, area):
+    """Rectangles over box that reach `area`: grown both ways, one way, along y then x (5 nm grid)."""
+    out = []
+    for length, other in ((box.height(), box.width()), (box.width(), box.height())):
+        need = -(-area // other) - length
+        both, one = -(-need // 10) * 5, -(-need // 5) * 5
+        if length == box.height():
+            out += [(box.left, box.bottom - both, box.right, box.top + both),
+                    (box.left, box.bottom, box.right, box.top + one), (box.left, box.bottom - one, box.right, box.top)]
+        else:
+            out += [(box.left - both, box.bottom, box.right + both, box.top),
+                    (box.left, box.bottom, box.right + one, box.top), (box.left - one, box.bottom, box.right, box.top)]
+    return out
 
 
 def spread(terms):

@@ -23,7 +23,7 @@ WIDTH = {"Metal1": r.M1_W, "Metal2": r.M2_W}
 COST = {("Metal1", "v"): 1.0, ("Metal1", "h"): 1.6, ("Metal2", "h"): 1.2, ("Metal2", "v"): 2.5,
         "via": 4.0, "turn": 0.3}
 TRACE = False
-ROUNDS = 25                     # negotiation rounds before giving up (a count)
+ROUNDS = 40                     # negotiation rounds before giving up (a count)
 
 
 class RouteError(Exception):
@@ -53,8 +53,9 @@ class Board:
             self._arrays[layer] = (rects, nets)
         return self._arrays[layer]
 
-    def clear(self, layer, rect, net, space=None, against=None):
-        """True if rect keeps `space` from every shape of another net on `against` (default: layer)."""
+    def clear(self, layer, rect, net, space=None, against=None, same_net=False):
+        """True if rect keeps `space` from every shape of another net on `against` (default: layer);
+        with same_net, from every shape but an identical one."""
         rects, nets = self.array(against or layer)
         if not len(rects):
             return True
@@ -62,7 +63,10 @@ class Board:
         dx = np.maximum(0, np.maximum(rects[:, 0] - rect[2], rect[0] - rects[:, 2]))
         dy = np.maximum(0, np.maximum(rects[:, 1] - rect[3], rect[1] - rects[:, 3]))
         close = np.hypot(dx, dy) < space
-        return not any(close[i] and (nets[i] != net or net is None) for i in np.flatnonzero(close))
+        # Two Via1 of one net are one cut or V1.b apart: a near one would merge or crowd.
+        same_net_counts = same_net or (layer == "Via1" and against is None)
+        return not any(close[i] and (nets[i] != net or net is None or (same_net_counts and tuple(rects[i]) != tuple(rect)))
+                       for i in np.flatnonzero(close))
 
     def conflicts(self, layer, rect, net):
         """Nets (other than net) whose shapes on layer come closer than the layer's spacing."""
@@ -164,7 +168,8 @@ class Router:
                     yield state2, COST[(layer, "h" if di else "v")] + self.penalty(net, step, state2), step
         other = "Metal2" if layer == "Metal1" else "Metal1"
         for option in via_shapes((x, y)):
-            if self.legal(net, option):
+            cut = option[0][1]
+            if self.legal(net, option) and self.wires.clear("Via1", cut, net, against=None, same_net=True):
                 state2 = (x, y, other)
                 yield state2, COST["via"] + self.penalty(net, option, state2), option
                 break

@@ -91,3 +91,11 @@ def mirrored(piece):
 def transmission_gate(name, a, b, gn, gp, wp_nm, wn_nm):
     """a to b through a PMOS gated by gn and an NMOS gated by gp, side by side."""
     return Slice(name, row(f"{a} {gn} {b}"), row(f"{a} {gp} {b}"), wp_nm, wn_nm)
+
+
+def split(piece):
+    """The slice as two: its PMOS row, then its NMOS row beside it, so that no column holds
+    a PMOS and an NMOS drain and every join of the two runs through the open channel."""
+    none = tuple("_" for _ in piece.p)
+    return [Slice(piece.name + "_p", piece.p, none, piece.wp_nm, piece.wn_nm),
+            Slice(piece.name + "_n", none, piece.n, piece.wp_nm, piece.wn_nm)]
