@@ -15,6 +15,7 @@ N_BOTTOM = 480    # NMOS Activ bottom: the tie's pSD top (0.18) + pSD.j (pSD to 
 P_TOP = 3300      # PMOS Activ top: the PMOS pSD top (3.60) - pSD.i (pSD enclosure of a PFET gate, 0.30)
 FIRST_X = 260     # first contact column: its Activ keeps half Act.b from the cell side
 EDGE = r.CNT // 2 + r.ACT_ENC_CNT + r.ACT_SPACE // 2   # last contact column to the cell side
+REROUTES = 4      # routings again with a via forbidden where it left too small a piece
 
 
 def place(slices, gap=0):
@@ -110,9 +111,10 @@ def pad_candidates(x, side, line, ys):
     for y in ys:
         for dx in (0, -r.HALF, r.HALF):
             px = x + dx
+            metal = maze.box(px - m1[0], y - m1[1], px + m1[0], y + m1[1])
             shapes = [("GatPoly", maze.box(px - pad, y - pad, px + pad, y + pad)),
                       ("Cont", maze.box(px - 80, y - 80, px + 80, y + 80)),
-                      ("Metal1", maze.box(px - m1[0], y - m1[1], px + m1[0], y + m1[1]))]
+                      ("Metal1", metal)]
             if dx:
                 shapes.append(("GatPoly", maze.box(x - h, y - h, px, y + h)))
             if side == "p" and y < line[1]:
@@ -201,15 +203,25 @@ def draw(cell, slices, pins, pin_size, gap=0):
     nets = {}
     for name, terms in sorted(terminals.items(), key=lambda kv: (spread(kv[1]), kv[0])):
         nets[name] = [terminal(t, ys, xs, pads) for t in terms]
-    try:
-        laid = maze.route(board, xs, ys, nets)
-    except maze.RouteError as error:  # draw what there is, for a look, then fail
-        laid = error.partial
-        draw_shapes(cell, shapes, activ, laid, pads, pin_boxes, width)
-        raise
-    for (name, _), pad in pads.items():
-        laid.setdefault(name, []).extend(pad.shapes)
-    tidy(laid, shapes, pin_boxes, width)
+    no_via = set()
+    for attempt in range(REROUTES + 1):
+        try:
+            laid = maze.route(board, xs, ys, nets, no_via)
+        except maze.RouteError as error:  # draw what there is, for a look, then fail
+            draw_shapes(cell, shapes, activ, error.partial, pads, pin_boxes, width)
+            raise
+        for (name, _), pad in pads.items():
+            laid.setdefault(name, []).extend(pad.shapes)
+        try:
+            tidy(laid, shapes, pin_boxes, width)
+            break
+        except maze.SmallPiece as piece:
+            # A via onto a boxed-in spot leaves metal under the least area: route again
+            # with no via there.
+            no_via |= {p for p in piece.points}
+            if attempt == REROUTES:
+                draw_shapes(cell, shapes, activ, laid, {}, pin_boxes, width)
+                raise
     draw_shapes(cell, shapes, activ, laid, {}, pin_boxes, width)
     return width
 
@@ -230,7 +242,7 @@ def draw_shapes(cell, shapes, activ, laid, pads, pin_boxes, width):
     prim.frame(cell, width)
 
 
-MIN_AREA = {"Metal1": 90000, "Metal2": 144000}   # M1.d 0.09 um2, M2.d 0.144 um2
+MIN_AREA = {"Metal1": maze.MIN_M1_AREA, "Metal2": 144000}   # M1.d 0.09 um2, M2.d 0.144 um2
 
 
 def tidy(laid, shapes, pin_boxes, width):
@@ -251,7 +263,7 @@ def tidy(laid, shapes, pin_boxes, width):
                 owned.setdefault((layer, net), []).append(rect)
     check = PadBoard()
     for layer, rect, net in shapes:
-        if layer == "Activ":
+        if layer == "Activ" or net in RAILS:
             check.add(layer, rect, net)
     for (layer, net), rects in owned.items():
         for rect in rects:
@@ -282,7 +294,10 @@ def tidy(laid, shapes, pin_boxes, width):
                 if poly.area() < MIN_AREA[layer]:
                     rect = next((c for c in growths(poly.bbox(), MIN_AREA[layer]) if check.clear(layer, c, net)), None)
                     if rect is None:
-                        raise maze.RouteError(f"{net}: a {layer} piece at {poly.bbox()} is under the least area and cannot grow")
+                        b = poly.bbox()
+                        raise maze.SmallPiece(f"{net}: a {layer} piece at {b} is under the least area and cannot grow",
+                                              [(x, y) for x in range(b.left, b.right + 1) for y in range(b.bottom, b.top + 1)
+                                               if x % maze.STEP == 0 and y % maze.STEP == 0])
                     add(layer, net, rect, "growth")
                     grown.append(db.Box(*rect))
             region = (region + db.Region(grown)).merged()

@@ -15,6 +15,7 @@ import numpy as np
 
 from dimpl.pcells import rules as r
 
+MIN_M1_AREA = 90000             # M1.d (nm2)
 STEP = 130                      # grid step (nm), half a contact-to-gate distance
 SPACE = {"Metal1": r.M1_SPACE, "Metal2": 210, "Via1": 220, "GatPoly": r.GAT_SPACE, "Cont": r.CNT_SPACE}
 WIDTH = {"Metal1": r.M1_W, "Metal2": r.M2_W}
@@ -28,6 +29,14 @@ ROUNDS = 40                     # negotiation rounds before giving up (a count)
 
 class RouteError(Exception):
     pass
+
+
+class SmallPiece(RouteError):
+    """A piece of metal under the least area that cannot grow; points: its grid points."""
+
+    def __init__(self, message, points):
+        super().__init__(message)
+        self.points = points
 
 
 def box(x0, y0, x1, y1):
@@ -111,19 +120,22 @@ def wire(layer, a, b):
     return box(min(a[0], b[0]) - h, min(a[1], b[1]) - h, max(a[0], b[0]) + h, max(a[1], b[1]) + h)
 
 
+
+
 def via_shapes(point):
-    """Via1 with its Metal1 and Metal2 landings (V1.c/V1.c1, M2.c/M2.c1), long side vertical."""
+    """Via1 with its Metal1 and Metal2 landings (V1.c/V1.c1, M2.c/M2.c1), vertical first."""
     x, y = point
     h = r.V1 // 2
-    m1 = (h + r.M1_ENC_V1, h + r.M1_ENDCAP_V1)
     m2 = (h + r.M2_ENC_V1, h + r.M2_ENDCAP_V1)
     options = []
-    for flip in (False, True):
-        a1 = (m1[1], m1[0]) if flip else m1
-        a2 = (m2[1], m2[0]) if flip else m2
-        options.append([("Via1", box(x - h, y - h, x + h, y + h)),
-                        ("Metal1", box(x - a1[0], y - a1[1], x + a1[0], y + a1[1])),
-                        ("Metal2", box(x - a2[0], y - a2[1], x + a2[0], y + a2[1]))])
+    for long_side in (h + r.M1_ENDCAP_V1,):
+        m1 = (h + r.M1_ENC_V1, long_side)
+        for flip in (False, True):
+            a1 = (m1[1], m1[0]) if flip else m1
+            a2 = (m2[1], m2[0]) if flip else m2
+            options.append([("Via1", box(x - h, y - h, x + h, y + h)),
+                            ("Metal1", box(x - a1[0], y - a1[1], x + a1[0], y + a1[1])),
+                            ("Metal2", box(x - a2[0], y - a2[1], x + a2[0], y + a2[1]))])
     return options
 
 
@@ -138,6 +150,10 @@ class Router:
         self.wires = wires if wires is not None else Board()
         self.present = 0.0
         self.history = {}
+        self._moves = {}
+        self.no_via = set()
+        self._xi = {x: i for i, x in enumerate(self.xs)}
+        self._yi = {y: j for j, y in enumerate(self.ys)}
 
     def legal(self, net, shapes):
         return all(self.board.clear(layer, rect, net) for layer, rect in shapes)
@@ -155,24 +171,33 @@ class Router:
                 crossed |= self.wires.conflicts(layer, rect, net)
         return self.present * len(crossed) + self.history.get(state, 0.0)
 
+    def moves(self, net, state):
+        """The steps from state that the fixed shapes allow (the board is fixed while wires
+        are routed, so this is worked out once per net and state)."""
+        key = (net, state)
+        if key not in self._moves:
+            x, y, layer = state
+            i, j = self._xi[x], self._yi[y]
+            found = []
+            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                if 0 <= i + di < len(self.xs) and 0 <= j + dj < len(self.ys):
+                    nxt = (self.xs[i + di], self.ys[j + dj])
+                    shape = wire(layer, (x, y), nxt)
+                    if self.board.clear(layer, shape, net):
+                        found.append(((nxt[0], nxt[1], layer), COST[(layer, "h" if di else "v")], [(layer, shape)]))
+            other = "Metal2" if layer == "Metal1" else "Metal1"
+            for option in via_shapes((x, y)) if (x, y) not in self.no_via else ():
+                if self.legal(net, option):
+                    found.append(((x, y, other), COST["via"], option))
+                    break
+            self._moves[key] = found
+        return self._moves[key]
+
     def neighbours(self, net, state):
-        x, y, layer = state
-        i, j = self.xs.index(x), self.ys.index(y)
-        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            if 0 <= i + di < len(self.xs) and 0 <= j + dj < len(self.ys):
-                nxt = (self.xs[i + di], self.ys[j + dj])
-                shape = wire(layer, (x, y), nxt)
-                if self.board.clear(layer, shape, net):
-                    step = [(layer, shape)]
-                    state2 = (nxt[0], nxt[1], layer)
-                    yield state2, COST[(layer, "h" if di else "v")] + self.penalty(net, step, state2), step
-        other = "Metal2" if layer == "Metal1" else "Metal1"
-        for option in via_shapes((x, y)):
-            cut = option[0][1]
-            if self.legal(net, option) and self.wires.clear("Via1", cut, net, against=None, same_net=True):
-                state2 = (x, y, other)
-                yield state2, COST["via"] + self.penalty(net, option, state2), option
-                break
+        for state2, cost, shapes in self.moves(net, state):
+            if shapes[0][0] == "Via1" and not self.wires.clear("Via1", shapes[0][1], net, same_net=True):
+                continue
+            yield state2, cost + self.penalty(net, shapes, state2), shapes
 
     def search(self, net, sources, targets):
         """A* from Metal1 points `sources` to any target point (Metal1). Returns (shapes, end)."""
@@ -254,10 +279,11 @@ class Router:
         return pts
 
 
-def route(board, xs, ys, nets):
+def route(board, xs, ys, nets, no_via=()):
     """nets: {name: [Terminal]}. Returns {net: shapes}. Negotiated congestion: every net is
     routed again each round, crossing others' wires at a growing price, until none cross."""
     router = Router(board, xs, ys)
+    router.no_via = set(no_via)
     order = list(nets)
     for round_ in range(ROUNDS):
         router.present = 0.5 * (1.6 ** round_)
