@@ -203,13 +203,14 @@ def draw(cell, slices, pins, pin_size, gap=0):
     nets = {}
     for name, terms in sorted(terminals.items(), key=lambda kv: (spread(kv[1]), kv[0])):
         nets[name] = [terminal(t, ys, xs, pads) for t in terms]
-    no_via = set()
+    no_via, routed, redo = set(), None, None
     for attempt in range(REROUTES + 1):
         try:
-            laid = maze.route(board, xs, ys, nets, no_via)
+            routed = maze.route(board, xs, ys, nets, no_via, routed, redo)
         except maze.RouteError as error:  # draw what there is, for a look, then fail
             draw_shapes(cell, shapes, activ, error.partial, pads, pin_boxes, width)
             raise
+        laid = {name: list(items) for name, items in routed.items()}
         for (name, _), pad in pads.items():
             laid.setdefault(name, []).extend(pad.shapes)
         try:
@@ -219,6 +220,7 @@ def draw(cell, slices, pins, pin_size, gap=0):
             # A via onto a boxed-in spot leaves metal under the least area: route again
             # with no via there.
             no_via |= {p for p in piece.points}
+            redo = {piece.net}
             if attempt == REROUTES:
                 draw_shapes(cell, shapes, activ, laid, {}, pin_boxes, width)
                 raise
@@ -297,7 +299,7 @@ def tidy(laid, shapes, pin_boxes, width):
                         b = poly.bbox()
                         raise maze.SmallPiece(f"{net}: a {layer} piece at {b} is under the least area and cannot grow",
                                               [(x, y) for x in range(b.left, b.right + 1) for y in range(b.bottom, b.top + 1)
-                                               if x % maze.STEP == 0 and y % maze.STEP == 0])
+                                               if x % maze.STEP == 0 and y % maze.STEP == 0], net)
                     add(layer, net, rect, "growth")
                     grown.append(db.Box(*rect))
             region = (region + db.Region(grown)).merged()

@@ -34,13 +34,18 @@ class RouteError(Exception):
 class SmallPiece(RouteError):
     """A piece of metal under the least area that cannot grow; points: its grid points."""
 
-    def __init__(self, message, points):
+    def __init__(self, message, points, net):
         super().__init__(message)
         self.points = points
+        self.net = net
 
 
 def box(x0, y0, x1, y1):
     return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+BUCKET = 1000     # x bucket of the shape index (nm)
+REACH_X = 400     # a shape is filed in every bucket within this of it: more than any spacing
 
 
 class Board:
@@ -54,18 +59,29 @@ class Board:
         self.shapes.setdefault(layer, []).append((rect, net))
         self._arrays.pop(layer, None)
 
-    def array(self, layer):
+    def array(self, layer, near=None):
+        """(rects, nets) of a layer; with near (a rect), only shapes in its x buckets."""
         if layer not in self._arrays:
             items = self.shapes.get(layer, [])
-            rects = np.array([s[0] for s in items], dtype=float).reshape(-1, 4)
-            nets = [s[1] for s in items]
-            self._arrays[layer] = (rects, nets)
-        return self._arrays[layer]
+            buckets = {}
+            for rect, net in items:
+                for k in range((rect[0] - REACH_X) // BUCKET, (rect[2] + REACH_X) // BUCKET + 1):
+                    buckets.setdefault(k, []).append((rect, net))
+            self._arrays[layer] = {k: (np.array([s[0] for s in v], dtype=float).reshape(-1, 4), [s[1] for s in v])
+                                   for k, v in buckets.items()}
+        table = self._arrays[layer]
+        keys = range(near[0] // BUCKET, near[2] // BUCKET + 1)
+        found = [table[k] for k in keys if k in table]
+        if not found:
+            return np.zeros((0, 4)), []
+        if len(found) == 1:
+            return found[0]
+        return np.vstack([f[0] for f in found]), [n for f in found for n in f[1]]
 
     def clear(self, layer, rect, net, space=None, against=None, same_net=False):
         """True if rect keeps `space` from every shape of another net on `against` (default: layer);
         with same_net, from every shape but an identical one."""
-        rects, nets = self.array(against or layer)
+        rects, nets = self.array(against or layer, rect)
         if not len(rects):
             return True
         space = SPACE[layer] if space is None else space
@@ -79,7 +95,7 @@ class Board:
 
     def conflicts(self, layer, rect, net):
         """Nets (other than net) whose shapes on layer come closer than the layer's spacing."""
-        rects, nets = self.array(layer)
+        rects, nets = self.array(layer, rect)
         if not len(rects):
             return set()
         dx = np.maximum(0, np.maximum(rects[:, 0] - rect[2], rect[0] - rects[:, 2]))
@@ -279,19 +295,29 @@ class Router:
         return pts
 
 
-def route(board, xs, ys, nets, no_via=()):
-    """nets: {name: [Terminal]}. Returns {net: shapes}. Negotiated congestion: every net is
-    routed again each round, crossing others' wires at a growing price, until none cross."""
+def route(board, xs, ys, nets, no_via=(), warm=None, redo=None):
+    """nets: {name: [Terminal]}. Returns {net: shapes}. Negotiated congestion: each round
+    routes again the nets whose wires cross another's, at a growing price for crossing and
+    a history on the places crossed, until none cross. `warm` starts from an earlier result,
+    routing again only the nets in `redo` first."""
     router = Router(board, xs, ys)
     router.no_via = set(no_via)
-    order = list(nets)
+    todo = list(nets)
+    if warm:
+        for name, shapes in warm.items():
+            if name not in redo:
+                router.lay(name, shapes)
+        todo = [name for name in nets if name in redo]
     for round_ in range(ROUNDS):
         router.present = 0.5 * (1.6 ** round_)
-        for name in order:
+        for name in todo:
             router.wires.remove_net(name)
             router.laid.pop(name, None)
             router.route_net(name, nets[name])
         crossed = crossings(router)
+        # The crossing nets again; every fourth round all of them, so that a net that
+        # boxes the others in moves too.
+        todo = list(nets) if round_ % 4 == 3 else [name for name in nets if name in {n for n, _ in crossed}]
         if TRACE:
             print(f'round {round_}: {len(crossed)} crossings', sorted({n for n, _ in crossed}))
             if round_ == ROUNDS - 1:
