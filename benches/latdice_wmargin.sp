@@ -2,14 +2,15 @@
 * run from the project root (CORNER = typ, slow, sf or sfc; widths optional, in um):
 *   sh benches/sim.sh latdice_wmargin CORNER [DEVICE=W_UM ...]
 * the sweeps behind the cell's note (fixed lists, one folder per run):
-*   for w in 0.15 0.20 0.30 0.40 0.50 0.64; do sh benches/sim.sh latdice_wmargin slow MTN1=$w; done
-*   for w in 0.40 0.44 0.46 0.48 0.50; do sh benches/sim.sh latdice_wmargin slow MTN1=$w MTN2=$w; done
-*   for c in sf sfc; do for w in 0.68 0.72 0.76 0.80 0.84 1.00; do
-*     sh benches/sim.sh latdice_wmargin $c MNI=$w; done; done
+*   for c in slow sf sfc; do for w in 0.15 0.20 0.24 0.26 0.28 0.30 0.32 0.34 0.36 0.37 0.38 \
+*     0.39 0.40 0.44 0.50; do sh benches/sim.sh latdice_wmargin $c MTN1=$w MTN2=$w; done; done
+*   for c in sf sfc; do for w in 0.15 0.20 0.25 0.30 0.35 0.36 0.37 0.38 0.39 0.40 0.41 0.42 \
+*     0.43 0.44 0.45 0.50 0.55; do sh benches/sim.sh latdice_wmargin $c MNI0=$w MNI1=$w; done; done
+*   for c in slow sf sfc; do sh benches/sim.sh --extracted latdice_wmargin $c; done
 * benches/sim.sh writes the widths into the run's copy of the cell; nothing else changes.
 *
-* The hard write: x0 (and x2) at 1, pulled to 0 through TN1 (with TP1) and the input
-* inverter's NMOS MNI, against MP0 (MP2), which stays on until x3 (x1) has flipped.
+* The hard write: x0 (and x2) at 1, pulled to 0 through MTN1 (with MTP1) and the input
+* inverter's NMOS MNI0, MNI1, against MP0 (MP2), which stays on until x3 (x1) has flipped.
 *   W1  1 ns  D rises, GATE=1          D=1 over a stored 0 (x0: 1 -> 0), the hard write
 *   W2 14 ns  GATE rises, D=0          D=0 over a stored 1 (x0: 0 -> 1)
 *   W3 26 ns  GATE rises, D=1          D=1 over a stored 0 (x0: 1 -> 0), TG opens on db=0

@@ -1,8 +1,10 @@
 * latdice_write: dimpl_latdice_1 function, writes, holds, delays and inner clock edges.
 * run from the project root (CORNER = typ, slow, sf or sfc; widths optional, in um):
 *   sh benches/sim.sh latdice_write CORNER [DEVICE=W_UM ...]
+*   sh benches/sim.sh --extracted latdice_write CORNER   (the layout's extracted netlist)
 * Files beside the deck at run time (written by benches/sim.sh): run.inc (corner library,
-* vdd, temperature) and dimpl_latdice_1.sp (the CDL, each device called as X).
+* vdd, temperature) and dimpl_latdice_1.sp (the CDL, each device called as X, or the
+* extracted netlist; both name the inner nets x0..x3, db, gn0, gp0, gn2, gp2).
 *
 * One transient, GATE=1 from t=0 (the operating point is the transparent latch, D=0):
 *   W1  2 ns  D rises, GATE=1        write D=1 over a stored 0 (x0: 1 -> 0)   D->Q rise

@@ -3,25 +3,35 @@
 # build/sim/RUN/ (nothing under benches/ or cells/ is written).
 #
 # usage, from the project root:
-#   sh benches/sim.sh DECK CORNER [DEVICE=W_UM ...]
+#   sh benches/sim.sh [--extracted] DECK CORNER [DEVICE=W_UM ...]
+#     --extracted  simulate build/extracted/dimpl_latdice_1.spice (signoff extract: layout
+#                  devices and wiring capacitance) instead of the CDL; RUN ends in _ext;
+#                  no width overrides (its devices are X0, X1, ...)
 #     DECK         a deck in benches/, without .sp: latdice_write, latdice_wmargin
 #     CORNER       typ  mos_tt 1.20 V  25 C   (Liberty corner)
 #                  slow mos_ss 1.08 V 125 C   (Liberty corner)
 #                  sf   mos_sf 1.08 V 125 C   (write-ratio check: slow NMOS, fast PMOS)
 #                  sfc  mos_sf 1.08 V -40 C   (the same, cold)
 #     DEVICE=W_UM[:NG]  total width (and optionally finger count) of one device of the CDL,
-#                  by its name there (MTN1=0.30, MNI=1.28:2), in the run's copy of the cell;
-#                  the CDL itself is never changed
+#                  by its name there (MTN1=0.30, MNI0=0.50, MNI0=1.00:2), in the run's copy
+#                  of the cell; the CDL itself is never changed
 #   RUN = DECK_CORNER, then _device_wW[_ngN] for each override
-#   (e.g. latdice_wmargin_slow_mtn1_w0p30, latdice_write_typ_mni_w1p28_ng2)
+#   (e.g. latdice_wmargin_slow_mtn1_w0p30, latdice_wmargin_sfc_mni0_w0p50_mni1_w0p50)
 #
 # The folder gets: the kit's .spiceinit (it loads the PSP OSDI models; it needs PDK_ROOT and
 # PDK), run.inc (corner library, vdd, temperature), a copy of the deck, and the cell's CDL
 # with every device called as a subcircuit (X): the kit defines sg13_lv_nmos and
 # sg13_lv_pmos as subcircuits, which ngspice reaches only through X (the kit's own stdcell
-# SPICE does the same; its CDL keeps M for LVS).
+# SPICE does the same; its CDL keeps M for LVS). The extracted netlist already calls X.
 set -eu
 
+netlist=
+suffix=
+if [ "${1:-}" = --extracted ]; then
+  netlist=build/extracted/dimpl_latdice_1.spice
+  suffix=_ext
+  shift
+fi
 deck=$1
 corner=$2
 shift 2
@@ -43,8 +53,12 @@ cell=dimpl_latdice_1
 cdl=cells/$cell/$cell.cdl
 [ -f "benches/$deck.sp" ] || { echo "no deck benches/$deck.sp" >&2; exit 2; }
 [ -f "$cdl" ] || { echo "no schematic $cdl (run from the project root)" >&2; exit 2; }
+if [ -n "$netlist" ]; then
+  [ -f "$netlist" ] || { echo "no $netlist: run signoff extract signoff/dimpl.toml $cell" >&2; exit 2; }
+  [ $# = 0 ] || { echo "no width overrides with --extracted" >&2; exit 2; }
+fi
 
-run=${deck}_${corner}
+run=${deck}_${corner}${suffix}
 for o in "$@"; do
   run=${run}_$(echo "${o%%=*}" | tr 'A-Z' 'a-z')_w$(echo "${o#*=}" | sed -e 's/:/_ng/' | tr . p)
 done
@@ -54,8 +68,12 @@ mkdir -p "$dir"
 
 cp "$ngspice_dir/.spiceinit" "$dir/.spiceinit"
 cp "benches/$deck.sp" "$dir/$deck.sp"
-# every device line (model sg13_lv_*) becomes an X call; its name keeps its first letter
-sed -E 's/^([A-Za-z][^ ]* .* sg13_lv_[np]mos )/X\1/' "$cdl" > "$dir/$cell.sp"
+if [ -n "$netlist" ]; then
+  cp "$netlist" "$dir/$cell.sp"
+else
+  # every device line (M..., model sg13_lv_*) becomes an X call; its name keeps its M
+  sed -E 's/^(M[^ ]* .* sg13_lv_[np]mos )/X\1/' "$cdl" > "$dir/$cell.sp"
+fi
 for o in "$@"; do
   dev=${o%%=*}
   val=${o#*=}
