@@ -9,9 +9,9 @@ Open items stand in signoff/pending.
 
 | id | finding, in short | answered by | state |
 |---|---|---|---|
-| O1 | [[rebuilt]] compared each view with itself | `make lef` writes build/views/lef; only `make views` copies to views/lef (Makefile); [[rebuilt]] in signoff/dimpl.toml pairs views/lef/*.lef with build/views/lef/*.lef; `signoff run`, check rebuilt. Liberty and Verilog join [[rebuilt]] with their views (step 2) | answered for LEF; rebuilt is on signoff/pending until the first LEF of dimpl_latdice_1 is committed |
+| O1 | [[rebuilt]] compared each view with itself | `make lef` writes build/views/lef; only `make views` copies to views/lef (Makefile); [[rebuilt]] in signoff/dimpl.toml pairs views/lef/*.lef with build/views/lef/*.lef; `signoff run`, check rebuilt. Liberty and Verilog join [[rebuilt]] with their views (step 2) | answered for LEF: `signoff run signoff/dimpl.toml --only faults,rebuilt,spec,lvs -v` of 2026-12-19 passed rebuilt (views/lef/dimpl_latdice_1.lef equals build/views/lef/dimpl_latdice_1.lef) |
 | O2 | characterisation did not fit 15 min | 5 x 5 delay and 3 x 3 constraint grids; seconds per run measured on dimpl_dfdice_1 and dimpl_dftdice_1 (step 4) | not built yet |
-| O3 | fault builds ran the installed dimpl | dimpl is never pip-installed: pyproject.toml lists dependencies only, `.ci/run` installs those into build/venv, every Makefile recipe runs `PYTHONPATH=. python -m dimpl` with relative paths. Shown when the layout faults block_gate_on_clk and swap_d_clk_lvs are caught (step 5) | open until the faults land |
+| O3 | fault builds ran the installed dimpl | dimpl is never pip-installed: pyproject.toml lists dependencies only, `.ci/run` installs those into build/venv, every Makefile recipe runs `PYTHONPATH=. python -m dimpl` with relative paths. Shown by the faults narrow_nmos and nwell_edge (tests/faults/), each patched into a copy whose `make gds` rebuilds the GDS with the copy's code; the same run of 2026-12-19 caught both (`make checks` printed 'check widths: FAIL' and 'check template: FAIL'). block_gate_on_clk and swap_d_clk_lvs come with dimpl_dftdice_1 (step 5) | answered |
 | O4 | floating p nodes and redundant copies counted as upsets | the injection bench: upset on the stored bit, latent flips logged, direction from the node's diffusion (step 8) | not built yet |
 | O5 | CTS would rebuild the chain clocks | pre-CTS hook and the block test on 6_final.v (step 11) | not built yet |
 | L1 | a p node's flip judged as lost data | the injection bench: state by a real write, no .ic, judged on the stored bit (step 8). The schematic strike bench (benches/strike.py) already writes the state with no .ic | not built yet |
@@ -42,7 +42,7 @@ L3, the tests that answer it:
 
 | case | what can go wrong | answer | state |
 |---|---|---|---|
-| 1. inner clock strike | one inner clock driver feeds both transmission gates of a DICE latch: one hit on gn or gp opens both, writes x0 and x2 together, and the latch flips from a single node | dimpl_latdice_1's schematic gives each transmission gate its own clock driver (gn0 gp0 for TG1, gn2 gp2 for TG2), so a hit writes one node and the DICE core restores it; shown by benches/strike_clock.py and tests/test_strike.py, test_one_clock_hit_flips_the_shared_driver_latch_only | answered on the schematic; on the extracted netlist with the layout |
+| 1. inner clock strike | one inner clock driver feeds both transmission gates of a DICE latch: one hit on gn or gp opens both, writes x0 and x2 together, and the latch flips from a single node | dimpl_latdice_1's schematic gives each transmission gate its own clock driver (gn0 gp0 for TG1, gn2 gp2 for TG2), so a hit writes one node and the DICE core restores it; shown by benches/strike_clock.py and tests/test_strike.py, test_one_clock_hit_flips_the_shared_driver_latch_only | answered: on the schematic, and on the extracted netlist by the spec row inner_clock_upsets (signoff/dimpl.toml; 0 upsets at typ and slow in the run of 2026-12-19) |
 | 2. F-DICE settle criteria | a setup, hold or pulse-width search that looks only at Q can accept a margin at which an x or p node has not yet reached its level, so the cell leaves the edge with its protection weakened | searches for F-DICE cells also require every x and p node within a stated tolerance of its long-margin level after the closing edge | not built yet (signoff/pending, brief:criteria:fdice_settle) |
 | 3. self-refresh mux | one mux feeding both TG1 and TG2 from one slave node is a single node whose hit, across the master's closing edge, writes a wrong value into both copies | TG1 and TG2 fed through separate muxes from separate slave nodes; each mux and feedback node struck across the master's closing edge, a wrong value after the next cycle counted | not built yet (signoff/pending, brief:cell:dimpl_dftdicerf_1:split_refresh) |
 | 4. node spacing | a pair of storage nodes that upsets together is safe only if one particle cannot reach both drains | a minimum drain spacing for those pairs in dimpl/template.toml, checked on every layout | open (signoff/pending, brief:check:pair_spacing); the schematic pair study exists (below) |
