@@ -12,6 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from dimpl.checks.layout import ReadError, read_cell
 from dimpl import project, tech, template
 
 GENERATOR = "dimpl/lef.py"
@@ -64,21 +65,6 @@ def cdl_ports(cdl_path, cell):
     if extra:
         raise LefError(f"{path}: *.PININFO names {' '.join(extra)}, not ports of .SUBCKT {cell}")
     return [(port, pininfo[port]) for port in ports]
-
-
-def read_layout(gds_path, cell):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise LefError(f"no GDS at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"cannot read {path}: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise LefError(f"{path} holds no cell named {cell}")
-    return layout, top
 
 
 def shapes(layout, top, name, optional=False):
@@ -165,7 +151,7 @@ def pin_shapes(layout, top, ports):
 def abstract(cell, gds_path, cdl_path, site):
     """The LEF text of one cell."""
     ports = cdl_ports(cdl_path, cell)
-    layout, top = read_layout(gds_path, cell)
+    layout, top = read_cell(gds_path, cell)
     dbu = layout.dbu
     box = boundary(layout, top)
     by_net, pins, metal1 = pin_shapes(layout, top, [port for port, _ in ports])
@@ -220,7 +206,7 @@ def main(config, out_dir):
         gds = project.layout_path(cell, config)
         try:
             text = abstract(cell, gds, project.schematic_path(cell, config), site)
-        except (LefError, tech.KitError) as error:
+        except (LefError, ReadError, tech.KitError) as error:
             # a stale abstract must not outlive the layout that failed
             target.unlink(missing_ok=True)
             print(f"dimpl lef: FAIL: {cell} ({gds}): {error}", file=sys.stderr)

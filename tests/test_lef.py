@@ -145,7 +145,7 @@ def test_fails_on_unreadable_gds(tmp_path, capsys):
     config = lef_cell.write_case(tmp_path)
     (tmp_path / "gds" / f"{CELL}.gds").write_bytes(b"not a GDS stream\n")
     assert lef.main(config, tmp_path / "lef") == 1
-    assert "cannot read" in capsys.readouterr().err
+    assert "unreadable GDS" in capsys.readouterr().err
 
 
 def test_failure_removes_stale_lef(tmp_path, capsys):

@@ -244,7 +244,7 @@ def draw_shapes(cell, shapes, activ, laid, pads, pin_boxes, width):
     prim.frame(cell, width)
 
 
-MIN_AREA = {"Metal1": maze.MIN_M1_AREA, "Metal2": 144000}   # M1.d 0.09 um2, M2.d 0.144 um2
+MIN_AREA = {"Metal1": maze.MIN_M1_AREA, "Metal2": 144000}   # M1.d 0.09 um2, M2.d 0.144 um2 (nm2)
 
 
 def tidy(laid, shapes, pin_boxes, width):

@@ -15,15 +15,15 @@ import numpy as np
 
 from dimpl.pcells import rules as r
 
-MIN_M1_AREA = 90000             # M1.d (nm2)
+MIN_M1_AREA = 90000             # M1.d: Metal1 area (nm2)
 STEP = 130                      # grid step (nm), half a contact-to-gate distance
-SPACE = {"Metal1": r.M1_SPACE, "Metal2": 210, "Via1": 220, "GatPoly": r.GAT_SPACE, "Cont": r.CNT_SPACE}
+SPACE = {"Metal1": r.M1_SPACE, "Metal2": r.M2_SPACE, "Via1": r.V1_SPACE, "GatPoly": r.GAT_SPACE, "Cont": r.CNT_SPACE}
 WIDTH = {"Metal1": r.M1_W, "Metal2": r.M2_W}
 # Metal1 runs across (joining PMOS to NMOS), Metal2 along the row, as the kit's routing
 # directions have them; a Via1 costs as much as a few steps.
 COST = {("Metal1", "v"): 1.0, ("Metal1", "h"): 1.6, ("Metal2", "h"): 1.2, ("Metal2", "v"): 2.5,
         "via": 4.0, "turn": 0.3}
-TRACE = False
+TRACE = False                   # print each round's crossings (for a look while drawing)
 ROUNDS = 40                     # negotiation rounds before giving up (a count)
 
 
@@ -320,13 +320,6 @@ def route(board, xs, ys, nets, no_via=(), warm=None, redo=None):
         todo = list(nets) if round_ % 4 == 3 else [name for name in nets if name in {n for n, _ in crossed}]
         if TRACE:
             print(f'round {round_}: {len(crossed)} crossings', sorted({n for n, _ in crossed}))
-            if round_ == ROUNDS - 1:
-                for net, shapes in router.laid.items():
-                    for layer, rect in shapes:
-                        if layer in ("Metal1", "Metal2", "Via1"):
-                            other = router.wires.conflicts(layer, rect, net)
-                            if other:
-                                print("  ", net, layer, rect, "vs", other)
         if not crossed:
             return router.laid
         for name, state in crossed:

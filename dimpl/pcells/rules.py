@@ -19,6 +19,8 @@ V1 = 190                # V1.a: Via1 width (fixed)
 M1_ENC_V1 = 10          # V1.c: Metal1 enclosure of Via1
 M1_ENDCAP_V1 = 50       # V1.c1: Metal1 end-cap enclosure of Via1
 M2_W = 200              # M2.a: Metal2 width
+M2_SPACE = 210          # M2.b: Metal2 space
+V1_SPACE = 220          # V1.b: Via1 space
 M2_ENC_V1 = 5           # M2.c: Metal2 enclosure of Via1
 M2_ENDCAP_V1 = 50       # M2.c1: Metal2 end-cap enclosure of Via1
 
