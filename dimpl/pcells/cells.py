@@ -18,8 +18,8 @@ EDGE = r.CNT // 2 + r.ACT_ENC_CNT + r.ACT_SPACE // 2   # last contact column to 
 REROUTES = 4      # routings again with a via forbidden where it left too small a piece
 
 
-def place(slices, gap=0):
-    """Columns [(x, kind, p, n, slice)] and Activ boxes; `gap` more HALF steps between slices."""
+def place(slices):
+    """Columns [(x, kind, p, n, slice)] and Activ boxes."""
     columns, activ, x = [], [], FIRST_X
     for piece in slices:
         start = x
@@ -30,7 +30,7 @@ def place(slices, gap=0):
         for tokens, y0, y1 in ((piece.p, P_TOP - piece.wp_nm, P_TOP), (piece.n, N_BOTTOM, N_BOTTOM + piece.wn_nm)):
             for a, b in runs(tokens):
                 activ.append((start + a * r.HALF - half, y0, start + b * r.HALF + half, y1))
-        x += r.HALF * (1 + gap)  # a break: the next run starts two HALF steps on (Act.b between runs)
+        x += r.HALF  # a break: the next run starts two HALF steps on (Act.b between runs)
     return columns, activ
 
 
@@ -179,9 +179,9 @@ def pin_places(columns, pins, pin_size):
     return out
 
 
-def draw(cell, slices, pins, pin_size, gap=0):
+def draw(cell, slices, pins, pin_size):
     """pins: {net: (slice name, token index)}, where each I/O pin sits; pin_size: (w, h) nm."""
-    columns, activ = place(slices, gap)
+    columns, activ = place(slices)
     pins = pin_places(columns, pins, pin_size)
     width = prim.cell_width_nm(columns[-1][0] + EDGE)
     shapes, terminals = fixed_shapes(columns, activ)

@@ -126,8 +126,7 @@ class Pad:
 
 @dataclass
 class Terminal:
-    points: set = field(default_factory=set)   # Metal1 grid points already of the net
-    pads: list = field(default_factory=list)   # or candidate pads, of which one is laid
+    points: set = field(default_factory=set)   # Metal1 grid points of the net to reach
 
 
 def wire(layer, a, b):
@@ -174,10 +173,10 @@ class Router:
     def legal(self, net, shapes):
         return all(self.board.clear(layer, rect, net) for layer, rect in shapes)
 
-    def lay(self, net, shapes, fixed=False):
-        """Pads are fixed (hard for all); wires are soft until the routing settles."""
+    def lay(self, net, shapes):
+        """Wires are soft (others may cross them, at a price) until the routing settles."""
         for layer, rect in shapes:
-            (self.board if fixed else self.wires).add(layer, rect, net)
+            self.wires.add(layer, rect, net)
             self.laid.setdefault(net, []).append((layer, rect))
 
     def penalty(self, net, shapes, state):
@@ -250,33 +249,21 @@ class Router:
         return None, None
 
     def route_net(self, net, terminals):
-        """Join the terminals of one net; pads are laid as they are reached."""
-        first, rest = terminals[0], terminals[1:]
-        tree = set(first.points)
-        if not tree:
-            pad = next((p for p in first.pads if self.legal(net, p.shapes)), None)
-            if pad is None:
-                raise RouteError(f"{net}: no legal gate contact")
-            self.lay(net, pad.shapes, fixed=True)
-            tree = {pad.point}
-        pending = list(rest)
+        """Join the terminals of one net, nearest first, from the tree built so far."""
+        tree = set(terminals[0].points)
+        pending = list(terminals[1:])
         while pending:
             best = None
             for k, term in enumerate(pending):
-                targets = set(term.points) | {p.point for p in term.pads if self.legal(net, p.shapes)}
-                if not targets:
-                    raise RouteError(f"{net}: a terminal has no legal access")
-                d = min(abs(a[0] - b[0]) + abs(a[1] - b[1]) for a in tree for b in targets)
+                if not term.points:
+                    raise RouteError(f"{net}: a terminal has no grid point")
+                d = min(abs(a[0] - b[0]) + abs(a[1] - b[1]) for a in tree for b in term.points)
                 if best is None or d < best[0]:
-                    best = (d, k, targets)
-            _, k, targets = best
-            term = pending.pop(k)
-            path, end = self.search(net, tree, targets)
+                    best = (d, k)
+            term = pending.pop(best[1])
+            path, end = self.search(net, tree, term.points)
             if path is None:
                 raise RouteError(f"{net}: no way to a terminal")
-            if end not in term.points:
-                pad = next(p for p in term.pads if p.point == end and self.legal(net, p.shapes))
-                self.lay(net, pad.shapes, fixed=True)
             self.lay(net, path)
             tree |= self.points_of(path) | {end}
         return tree

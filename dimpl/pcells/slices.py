@@ -41,28 +41,6 @@ def clock_driver(name, clock, gn, gp, wp_nm, wn_nm):
     return Slice(name, row(f"{gn} {clock} VDD {gn} {gp}"), row(f"{gn} {clock} VSS {gn} {gp}"), wp_nm, wn_nm)
 
 
-def dice_half(name, w, x, y, z, gn, gp, wp_nm, wn_nm):
-    """Half a DICE latch: a transmission gate writing d into x, and nodes x and y.
-
-    Nodes in ring order w, x, y, z (x pulled up by a PMOS gated by w and down by an NMOS
-    gated by y). The transmission gate (PMOS gn, NMOS gp) writes d into x; the cut NMOS
-    (gated by gn, on while the latch holds) lies between x and its pull-down, so the write
-    does not fight it. PMOS row: d | x | VDD | y. NMOS row: d | x | cut | VSS | y.
-    """
-    d = "db"
-    p = row(f"{d} {gn} {x} {w} VDD {x} {y} _ _")
-    n = row(f"{d} {gp} {x} {gn} . {y} VSS {z} {y}")
-    return Slice(name, p, n, wp_nm, wn_nm)
-
-
-def input_gates(name, d, db, xa, gna, gpa, xb, gnb, gpb, wp_nm, wn_nm):
-    """The input inverter (two fingers, db = !d) between two transmission gates:
-    one writes db into xa (PMOS gna, NMOS gpa), the other into xb."""
-    p = row(f"{xa} {gna} {db} {d} VDD {d} {db} {gnb} {xb}")
-    n = row(f"{xa} {gpa} {db} {d} VSS {d} {db} {gpb} {xb}")
-    return Slice(name, p, n, wp_nm, wn_nm)
-
-
 def dice_core(name, w, x, y, z, gn, wp_nm, wn_nm):
     """Half a DICE core without its transmission gate: nodes x and y of the ring w, x, y, z.
 
@@ -73,19 +51,6 @@ def dice_core(name, w, x, y, z, gn, wp_nm, wn_nm):
     p = row(f"{x} {w} VDD _ VDD {x} {y} _ _")
     n = row(f"{x} {gn} . {y} VSS _ {y} {z} VSS")
     return Slice(name, p, n, wp_nm, wn_nm)
-
-
-def joined(name, first, second):
-    """Two slices that share the column where they meet (the same nets on both rows)."""
-    if (first.p[-1], first.n[-1]) != (second.p[0], second.n[0]):
-        raise ValueError(f"slice {name}: {first.name} and {second.name} do not meet on one column")
-    if (first.wp_nm, first.wn_nm) != (second.wp_nm, second.wn_nm):
-        raise ValueError(f"slice {name}: {first.name} and {second.name} differ in width")
-    return Slice(name, first.p + second.p[1:], first.n + second.n[1:], first.wp_nm, first.wn_nm)
-
-
-def mirrored(piece):
-    return Slice(piece.name, piece.p[::-1], piece.n[::-1], piece.wp_nm, piece.wn_nm)
 
 
 def transmission_gate(name, a, b, gn, gp, wp_nm, wn_nm):
