@@ -53,7 +53,7 @@ The last line that `signoff run` prints is the verdict:
 
 | cell | what it is | state |
 |---|---|---|
-| dimpl_latdice_1 | D latch, DICE storage | drawn: signoff's drc, lvs, pex, lef, original and abutment pass; 26.40 x 3.78 um (99.79 um2, 3.24 times sg13g2_dlhq_1); Liberty and Verilog to come |
+| dimpl_latdice_1 | D latch, DICE storage | drawn: signoff's drc, lvs, pex, lef, original and abutment pass; 26.40 x 3.78 um, 99.79 um2 (figure dimpl_latdice_1.area_um2 of `signoff run signoff/dimpl.toml`, 2026-12-19), 3.24 times sg13g2_dlhq_1 (30.84 um2 in the kit's Liberty); Liberty and Verilog to come |
 | dimpl_lattdice_1 | D latch, TDICE storage | planned |
 | dimpl_dfdice_1 | D flip-flop, DICE master and slave | planned |
 | dimpl_dftdice_1 | D flip-flop, F-DICE | planned |
