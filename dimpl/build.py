@@ -4,7 +4,6 @@ Each cell's family and PCell parameters come from cells/CELL/CELL.toml; the layo
 by the library's PCell and written flat, as one cell named CELL, with no PCell context.
 """
 import sys
-from pathlib import Path
 
 import klayout.db as db
 

@@ -4,6 +4,8 @@
 Activ, gate GatPoly, Cont and Metal1 straps; fixes the I/O pins; routes every signal net
 with dimpl.pcells.maze; and sizes the frame (dimpl/template.toml) to whole sites.
 """
+import klayout.db as db
+
 from dimpl import template as row
 from dimpl.pcells import maze
 from dimpl.pcells import primitives as prim
@@ -57,10 +59,17 @@ def contact_ys(y0, y1):
     return [first + k * pitch for k in range(n)]
 
 
-def rail_edge(name):
+def rail_box(name, width):
+    """The rail's full-width Metal1 box, from dimpl/template.toml."""
     t = row.load()["rails"]
     y0, y1 = (prim.nm(v) for v in t["vdd_y_um" if name == "VDD" else "vss_y_um"])
-    return y0 if name == "VDD" else y1
+    return (0, y0, width, y1)
+
+
+def rail_edge(name):
+    """The rail's inner edge: the VSS rail's top, the VDD rail's bottom."""
+    box = rail_box(name, 0)
+    return box[1] if name == "VDD" else box[3]
 
 
 def fixed_shapes(columns, activ):
@@ -90,16 +99,16 @@ def fixed_shapes(columns, activ):
             h = r.L // 2
             if p != "_" and p == n:
                 shapes.append(("GatPoly", maze.box(x - h, ys["n"][0] - r.GAT_EXT, x + h, ys["p"][1] + r.GAT_EXT), p))
-                terminals.setdefault(p, []).append(("gate", (x, "pn", None, p)))
+                terminals.setdefault(p, []).append(("gate", (x, "pn", None)))
                 continue
             if p != "_":
                 line = maze.box(x - h, ys["p"][0] - r.GAT_EXT, x + h, ys["p"][1] + r.GAT_EXT)
                 shapes.append(("GatPoly", line, p))
-                terminals.setdefault(p, []).append(("gate", (x, "p", line, p)))
+                terminals.setdefault(p, []).append(("gate", (x, "p", line)))
             if n != "_":
                 line = maze.box(x - h, ys["n"][0] - r.GAT_EXT, x + h, ys["n"][1] + r.GAT_EXT)
                 shapes.append(("GatPoly", line, n))
-                terminals.setdefault(n, []).append(("gate", (x, "n", line, n)))
+                terminals.setdefault(n, []).append(("gate", (x, "n", line)))
     return shapes, terminals
 
 
@@ -189,9 +198,8 @@ def draw(cell, slices, pins, pin_size):
     for layer, rect, net in shapes:
         # A gate line's own extension may touch its Activ: Gat.d is checked on pads only.
         board.add(layer, rect, net)
-    for name in ("VSS", "VDD"):
-        y = rail_edge(name)
-        board.add("Metal1", maze.box(0, y - 440 if name == "VSS" else y, width, y if name == "VSS" else y + 440), name)
+    for name in RAILS:
+        board.add("Metal1", rail_box(name, width), name)
     xs = maze.grid(r.M1_W, width - r.M1_W)
     ys = maze.grid(rail_edge("VSS") + r.M1_SPACE + r.M1_W // 2, rail_edge("VDD") - r.M1_SPACE - r.M1_W // 2)
     pin_boxes = {}
@@ -202,7 +210,7 @@ def draw(cell, slices, pins, pin_size):
     pads = place_pads(board, terminals, ys)
     nets = {}
     for name, terms in sorted(terminals.items(), key=lambda kv: (spread(kv[1]), kv[0])):
-        nets[name] = [terminal(t, ys, xs, pads) for t in terms]
+        nets[name] = [terminal(name, t, ys, xs, pads) for t in terms]
     no_via, routed, redo = set(), None, None
     for attempt in range(REROUTES + 1):
         try:
@@ -244,7 +252,7 @@ def draw_shapes(cell, shapes, activ, laid, pads, pin_boxes, width):
     prim.frame(cell, width)
 
 
-MIN_AREA = {"Metal1": maze.MIN_M1_AREA, "Metal2": 144000}   # M1.d 0.09 um2, M2.d 0.144 um2 (nm2)
+MIN_AREA = {"Metal1": r.M1_AREA, "Metal2": r.M2_AREA}
 
 
 def tidy(laid, shapes, pin_boxes, width):
@@ -252,7 +260,6 @@ def tidy(laid, shapes, pin_boxes, width):
     Gat.b count them as faults), and grow any metal piece under the least area (M1.d, M2.d).
     Each added shape keeps the rules to other nets' shapes (and GatPoly keeps Gat.d from
     Activ), or the cell fails to build."""
-    import klayout.db as db
     owned = {}
     for layer, rect, net in shapes:
         if layer in ("Metal1", "GatPoly") and net not in RAILS:
@@ -270,9 +277,8 @@ def tidy(laid, shapes, pin_boxes, width):
     for (layer, net), rects in owned.items():
         for rect in rects:
             check.add(layer, rect, net)
-    for name in ("VSS", "VDD"):
-        y = rail_edge(name)
-        check.add("Metal1", maze.box(0, y - 440 if name == "VSS" else y, width, y if name == "VSS" else y + 440), name)
+    for name in RAILS:
+        check.add("Metal1", rail_box(name, width), name)
 
     def add(layer, net, rect, what):
         if not check.clear(layer, rect, net):
@@ -325,25 +331,25 @@ def spread(terms):
     return max(xs) - min(xs)
 
 
-def terminal(t, ys, xs, pads):
+def terminal(name, t, ys, xs, pads):
+    """The grid points of one terminal of net name: in its strap or pin, or its gate contact."""
     kind, data = t
     if kind == "strap":
         x0, y0, x1, y1 = data
         return maze.Terminal(points={(x, y) for x in xs for y in ys if x0 <= x <= x1 and y0 <= y <= y1})
-    return maze.Terminal(points={pads[(data[3], data[0])].point})
+    return maze.Terminal(points={pads[(name, data[0])].point})
 
 
 def place_pads(board, terminals, ys):
     """Lay one gate contact per gate before any wire: a PMOS gate's as high as it may go, an
-    NMOS gate's as low, a shared gate's near the middle, on its line where it can."""
-    mid = sum(ys) / len(ys)
+    NMOS gate's or a shared gate's as low, on its line where it can."""
     order = {"p": lambda pad: (-pad.point[1], pad.shifted), "n": lambda pad: (pad.point[1], pad.shifted),
              "pn": lambda pad: (pad.point[1], pad.shifted)}
     gates = [(name, data) for name, terms in sorted(terminals.items()) for kind, data in terms if kind == "gate"]
     # Split gates first: they have the fewest places.
     gates.sort(key=lambda g: (g[1][1] == "pn", g[1][0], g[0]))
     pads = {}
-    for name, (x, side, line, _) in gates:
+    for name, (x, side, line) in gates:
         candidates = sorted(pad_candidates(x, side, line, ys), key=order[side])
         pad = next((c for c in candidates if all(board.clear(l, rect, name) for l, rect in c.shapes)), None)
         if pad is None:

@@ -1,11 +1,9 @@
 """A small maze router for the wires inside a cell: Metal1 and Metal2 on a grid, Via1
-between them, and a gate contact (a GatPoly pad) chosen among its legal places.
+between them, from terminal points (drain straps, gate contacts, pins) that the caller lays.
 
-Every shape is checked against the shapes of other nets with the kit's spacing rules
-(rules.py) as it is laid, so a route that is found is clean in those rules by
-construction; the kit's DRC deck still judges the result. Nets are routed one at a time,
-terminal by terminal (A*, fixed tie-breaks); a net that finds no way is moved to the front
-and all are routed again, a fixed number of times.
+Every step keeps the kit's spacing rules (rules.py) to the fixed shapes; other nets' wires
+may be crossed at a price, in negotiated-congestion rounds (A*, fixed tie-breaks), until
+none are. The kit's DRC deck still judges the result.
 """
 import heapq
 import math
@@ -15,7 +13,6 @@ import numpy as np
 
 from dimpl.pcells import rules as r
 
-MIN_M1_AREA = 90000             # M1.d: Metal1 area (nm2)
 STEP = 130                      # grid step (nm), half a contact-to-gate distance
 SPACE = {"Metal1": r.M1_SPACE, "Metal2": r.M2_SPACE, "Via1": r.V1_SPACE, "GatPoly": r.GAT_SPACE, "Cont": r.CNT_SPACE}
 WIDTH = {"Metal1": r.M1_W, "Metal2": r.M2_W}
@@ -108,13 +105,6 @@ class Board:
             self.shapes[layer] = [item for item in self.shapes[layer] if item[1] != net]
         self._arrays = {}
 
-    def snapshot(self):
-        return {layer: list(items) for layer, items in self.shapes.items()}
-
-    def restore(self, shapes):
-        self.shapes = {layer: list(items) for layer, items in shapes.items()}
-        self._arrays = {}
-
 
 @dataclass
 class Pad:
@@ -135,22 +125,19 @@ def wire(layer, a, b):
     return box(min(a[0], b[0]) - h, min(a[1], b[1]) - h, max(a[0], b[0]) + h, max(a[1], b[1]) + h)
 
 
-
-
 def via_shapes(point):
     """Via1 with its Metal1 and Metal2 landings (V1.c/V1.c1, M2.c/M2.c1), vertical first."""
     x, y = point
     h = r.V1 // 2
+    m1 = (h + r.M1_ENC_V1, h + r.M1_ENDCAP_V1)
     m2 = (h + r.M2_ENC_V1, h + r.M2_ENDCAP_V1)
     options = []
-    for long_side in (h + r.M1_ENDCAP_V1,):
-        m1 = (h + r.M1_ENC_V1, long_side)
-        for flip in (False, True):
-            a1 = (m1[1], m1[0]) if flip else m1
-            a2 = (m2[1], m2[0]) if flip else m2
-            options.append([("Via1", box(x - h, y - h, x + h, y + h)),
-                            ("Metal1", box(x - a1[0], y - a1[1], x + a1[0], y + a1[1])),
-                            ("Metal2", box(x - a2[0], y - a2[1], x + a2[0], y + a2[1]))])
+    for flip in (False, True):
+        a1 = (m1[1], m1[0]) if flip else m1
+        a2 = (m2[1], m2[0]) if flip else m2
+        options.append([("Via1", box(x - h, y - h, x + h, y + h)),
+                        ("Metal1", box(x - a1[0], y - a1[1], x + a1[0], y + a1[1])),
+                        ("Metal2", box(x - a2[0], y - a2[1], x + a2[0], y + a2[1]))])
     return options
 
 
@@ -158,11 +145,11 @@ class Router:
     """Routes on a fixed board (hard obstacles) plus other nets' wires (soft: crossing one
     costs `present` now and the place's history later), as in negotiated-congestion routing."""
 
-    def __init__(self, board, xs, ys, wires=None):
+    def __init__(self, board, xs, ys):
         self.board = board
         self.xs, self.ys = list(xs), list(ys)
         self.laid = {}     # net -> list of (layer, rect) laid by routing
-        self.wires = wires if wires is not None else Board()
+        self.wires = Board()
         self.present = 0.0
         self.history = {}
         self._moves = {}

@@ -15,12 +15,14 @@ CNT_ACT_TO_POLY = 110   # Cnt.f: Cont on Activ space to GatPoly
 M1_W = 160              # M1.a: Metal1 width
 M1_SPACE = 180          # M1.b: Metal1 space
 M1_ENDCAP = 50          # M1.c1: Metal1 end-cap enclosure of Cont
+M1_AREA = 90000         # M1.d: Metal1 area (nm2)
 V1 = 190                # V1.a: Via1 width (fixed)
 M1_ENC_V1 = 10          # V1.c: Metal1 enclosure of Via1
 M1_ENDCAP_V1 = 50       # V1.c1: Metal1 end-cap enclosure of Via1
 M2_W = 200              # M2.a: Metal2 width
 M2_SPACE = 210          # M2.b: Metal2 space
 V1_SPACE = 220          # V1.b: Via1 space
+M2_AREA = 144000        # M2.d: Metal2 area (nm2)
 M2_ENC_V1 = 5           # M2.c: Metal2 enclosure of Via1
 M2_ENDCAP_V1 = 50       # M2.c1: Metal2 end-cap enclosure of Via1
 
