@@ -33,11 +33,12 @@ views:
 	mkdir -p views/lef
 	cp build/views/lef/*.lef views/lef/
 
-# signoff's exit code is the recipe's: OPEN and PASS exit 0, FAIL 1 (make then stops non-zero)
+# signoff's exit code is the recipe's: OPEN and PASS exit 0, FAIL 1 (make then stops non-zero).
+# -v lists the items that passed too, so the CI log shows each row.
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory checks
-	signoff run $(CONFIG)
+	signoff run -v $(CONFIG)
 
 # everything under build/ but the venv
 clean:

@@ -3,10 +3,10 @@ latch upset from one two-node hit, and at what charge.
 
 Every pair of x0..x3, the same pulse on both nodes (each in the direction its level sets),
 both stored states, typ; critical charge bisected between 0 and 1000 fC in 12 halvings.
-Writes the report (default docs/study/pairs_schematic.md); run folders build/strike/pairs/.
+Writes the report (default doc/study/pairs_schematic.md); run folders build/strike/pairs/.
 
 usage, from the project root:
-  python3 benches/pairs.py [--out docs/study/pairs_schematic.md]
+  python3 benches/pairs.py [--out doc/study/pairs_schematic.md]
 """
 import argparse
 import hashlib
@@ -84,9 +84,12 @@ def fc(q_fc):
     return f"> {Q_MAX_FC:.0f}" if q_fc is None else f"{q_fc:.1f}"
 
 
-def report(rows, runs, checks):
+def netlist_digest():
+    return hashlib.sha256(Path(NETLIST).read_bytes()).hexdigest()[:12]
+
+
+def report(rows, runs, checks, digest):
     lib, vdd, temp_c = strike.CORNERS[CORNER]
-    digest = hashlib.sha256(Path(NETLIST).read_bytes()).hexdigest()[:12]
     upset = [r for r in rows if r[3] is not None]
     pairs_upset = sorted({r[0] for r in upset})
     error = max(r.error_pct for r in checks)
@@ -137,11 +140,14 @@ def report(rows, runs, checks):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--out", default="docs/study/pairs_schematic.md")
+    parser.add_argument("--out", default="doc/study/pairs_schematic.md")
     args = parser.parse_args(argv)
     try:
+        digest = netlist_digest()
         rows, runs, checks = study()
-        text = report(rows, runs, checks)
+        if netlist_digest() != digest:
+            raise strike.StrikeError(f"{NETLIST} changed during the study")
+        text = report(rows, runs, checks, digest)
     except strike.StrikeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

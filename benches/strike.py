@@ -76,6 +76,9 @@ def read_subckts(path):
         words = line.split()
         key = words[0].lower()
         if key == ".subckt":
+            if current is not None:
+                raise StrikeError(f"{path}: .SUBCKT {current.name} has no .ENDS "
+                                  f"before .SUBCKT {words[1]}")
             ports = [w for w in words[2:] if "=" not in w]
             params = [w for w in words[2:] if "=" in w]
             current = Subckt(words[1], ports, params)
@@ -195,12 +198,27 @@ def window_charge_fc(q_fc, window_ps):
                            - tb * (1 - math.exp(-window_ps / tb))) * 1e-12 * 1e15
 
 
+def charge_error_pct(charges, q_fc):
+    """Largest difference between a charge's magnitude and the closed form, in % of the
+    closed form's magnitude."""
+    expect = window_charge_fc(q_fc, T_JUDGE_AFTER_PS)
+    return max((abs(abs(c) - expect) / abs(expect) * 100 for c in charges), default=0.0)
+
+
+def check_charge(q_fc):
+    """A strike needs a charge above 0 fC. The sign of the pulse comes from the node's level."""
+    if not q_fc > 0:
+        raise StrikeError(f"the strike charge must be above 0 fC, not {q_fc} fC")
+
+
 def ps(t):
     return f"{t:.3f}p"
 
 
 def write_deck(folder, netlist, cell, corner, state, strikes, q_fc, probes=()):
     """strikes: {node: level}; probes: more nodes whose level is printed."""
+    if strikes:
+        check_charge(q_fc)
     nodes = list(dict.fromkeys(list(strikes) + list(probes)))
     ports = cell_text(netlist, cell, nodes)[1]
     port_set = {p.upper() for p in ports}
@@ -330,11 +348,10 @@ def simulate(folder, netlist, cell, corner, state, strikes, q_fc, probes=()):
     missing = [k for k in need if k not in values]
     if missing:
         raise StrikeError(f"{deck}: no value for {', '.join(missing)}")
-    expect = window_charge_fc(q_fc, T_JUDGE_AFTER_PS)
     charge = {n: values[f"{n}_out_c"] * 1e15 for n in strikes}
     sign = {n: 1 if lv else -1 for n, lv in strikes.items()}
-    error = max((abs(abs(c) - expect) / expect * 100 for c in charge.values()), default=0.0)
-    wrong = sum(1 for n, c in charge.items() if c * sign[n] <= 0) if q_fc > 0 else 0
+    error = charge_error_pct(charge.values(), q_fc)
+    wrong = sum(1 for n, c in charge.items() if c * sign[n] <= 0)
     before = {n: values[f"{n}_before_v"] for n in nodes}
     flipped = {n: int(max(before[n] - values[f"{n}_min_v"], values[f"{n}_max_v"] - before[n])
                       > corner.vdd / 2) for n in nodes}
@@ -382,6 +399,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/strike/manual")
     args = parser.parse_args(argv)
     try:
+        check_charge(args.q_fc)
         check_nodes(args.netlist, args.cell, args.strike)
         corner = kit_corner(args.corner)
         out = Path(args.out) / args.corner / f"{args.cell}_d{args.state}"

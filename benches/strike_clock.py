@@ -100,8 +100,11 @@ def signoff(cell):
     if missing:
         raise strike.StrikeError(f"not run by signoff: {' '.join(missing)} unset")
     env = os.environ
-    corner = strike.Corner(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]),
-                           f".include {env['SIGNOFF_HEADER']}\n")
+    try:
+        vdd = float(env["SIGNOFF_VDD"])
+    except ValueError:
+        raise strike.StrikeError(f"SIGNOFF_VDD is not a number: {env['SIGNOFF_VDD']}") from None
+    corner = strike.Corner(env["SIGNOFF_CORNER"], vdd, f".include {env['SIGNOFF_HEADER']}\n")
     job = ("clock", env["SIGNOFF_NETLIST"], cell, CLOCK_NODES)
     results, _ = sweep([job], Path(env["SIGNOFF_DIR"]), [corner])
     for (_, _, node, state), res in results.items():

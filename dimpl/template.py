@@ -30,10 +30,16 @@ def track_pitch_um(template=None):
     if not path.is_file():
         raise TemplateError(f"the flow's track definition is missing: {path}")
     layer = re.escape(pins["track_layer"])
-    found = re.search(rf"(?m)^\s*make_tracks\s+{layer}\s.*-x_pitch\s+([\d.]+)", path.read_text())
+    found = re.search(rf"(?m)^\s*make_tracks\s+{layer}\s.*-x_pitch\s+(\S+)", path.read_text())
     if not found:
         raise TemplateError(f"no make_tracks line for {pins['track_layer']} in {path}")
-    return float(found[1])
+    try:
+        pitch = float(found[1])
+    except ValueError:
+        pitch = math.nan
+    if not pitch > 0:
+        raise TemplateError(f"make_tracks {pins['track_layer']} in {path} gives no positive -x_pitch: {found[1]}")
+    return pitch
 
 
 def pin_min_width_um(template=None):

@@ -4,6 +4,8 @@ Each failing case moves one template item just past its value; the GDS and the c
 that points at it are written under tmp_path, and the check runs from the project root.
 """
 import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +18,10 @@ from dimpl import cli, template
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "dimpl_row_1"
 W_UM = 1.92  # 4 sites
+
+# least pin width: one Metal2 track pitch (make_tracks.tcl) plus one Via1 landing,
+# Via1 0.19 (V1.a) with 0.01 Metal1 enclosure each side (V1.c)
+PIN_WIDTH_UM = 0.42 + 0.21
 
 
 @pytest.fixture
@@ -31,6 +37,38 @@ def check(tmp_path, monkeypatch, capsys):
         captured = capsys.readouterr()
         return code, captured.out + captured.err
     return run
+
+
+@pytest.fixture
+def flow(tmp_path, monkeypatch):
+    """The flow's track file copied under tmp_path, with FLOW_HOME pointing there; its path."""
+    track_file = template.load()["pins"]["track_file"]
+    copy = tmp_path / "flow" / track_file
+    copy.parent.mkdir(parents=True)
+    shutil.copyfile(Path(os.environ["FLOW_HOME"]) / track_file, copy)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
+    return copy
+
+
+def edit_track_file(path, monkeypatch, change):
+    metal2 = "make_tracks Metal2 -x_offset 0.0 -x_pitch 0.42 -y_offset 0.0 -y_pitch 0.42"
+    lines = path.read_text().splitlines()
+    assert metal2 in lines
+    edits = {
+        "drop Metal2": None,
+        "comment Metal2": f"# {metal2}",
+        "Metal2 without x pitch": "make_tracks Metal2 -x_offset 0.0 -y_offset 0.0 -y_pitch 0.42",
+        "Metal2 pitch 0.84": metal2.replace("-x_pitch 0.42", "-x_pitch 0.84"),
+        "Metal2 pitch 0.4.2": metal2.replace("-x_pitch 0.42", "-x_pitch 0.4.2"),
+        "Metal2 pitch 0": metal2.replace("-x_pitch 0.42", "-x_pitch 0"),
+    }
+    if change == "delete":
+        path.unlink()
+    elif change == "unset FLOW_HOME":
+        monkeypatch.delenv("FLOW_HOME")
+    else:
+        lines = [edits[change] if line == metal2 else line for line in lines]
+        path.write_text("".join(line + "\n" for line in lines if line is not None))
 
 
 def test_cell_drawn_to_template_passes(check):
@@ -69,23 +107,76 @@ def test_width_not_whole_sites_fails(check):
     assert out.splitlines()[-1] == "check template: FAIL (1 item)"
 
 
-def test_pin_5nm_narrow_fails(check):
-    width_um, height_um = template.pin_min_width_um(), template.pin_min_height_um()
+def test_pin_min_width_from_the_rules():
+    # compared in 5 nm grid steps
+    assert round(template.pin_min_width_um() / 0.005, 6) == round(PIN_WIDTH_UM / 0.005, 6)
+
+
+def test_pin_of_least_size_passes(check):
     items = row_cell.row_items()
-    items["pin A"] = row_cell.pin("A", 0.24, 1.00, width_um=width_um - 0.005)
+    items["pin A"] = row_cell.pin("A", 0.24, 1.00, width_um=0.63, height_um=0.50)
+    code, out = check(items)
+    assert code == 0, out
+    assert out.splitlines()[-1] == "check template: PASS"
+
+
+@pytest.mark.parametrize("width_um, height_um, found", [
+    (0.625, 0.50, "0.625 x 0.500"),
+    (0.63, 0.495, "0.630 x 0.495"),
+])
+def test_pin_5nm_narrow_or_short_fails(check, width_um, height_um, found):
+    items = row_cell.row_items()
+    items["pin A"] = row_cell.pin("A", 0.24, 1.00, width_um=width_um, height_um=height_um)
     code, out = check(items)
     assert code == 1
-    assert (f"expected at least {width_um:.3f} wide and {height_um:.3f} tall; "
-            f"found {width_um - 0.005:.3f} x {height_um:.3f}") in out
+    box = f"x 0.240..{0.24 + width_um:.3f} y 1.000..{1.00 + height_um:.3f}"
+    assert f"{CELL}: pin A at {box}: expected at least 0.630 wide and 0.500 tall; found {found}" in out
+    assert out.splitlines()[-1] == "check template: FAIL (1 item)"
 
 
 def test_pin_without_label_fails(check):
     items = row_cell.row_items()
-    items["pin A"] = items["pin A"][:2]
+    items["pin A"] = row_cell.pin("A", 0.24, 1.00, width_um=0.63, height_um=0.50)[:2]
     code, out = check(items)
     assert code == 1
-    box = f"x 0.240..{0.24 + template.pin_min_width_um():.3f} y 1.000..{1.0 + template.pin_min_height_um():.3f}"
-    assert f"pin at {box}: expected a Metal1.text label on the pin; found none" in out
+    assert f"{CELL}: pin at x 0.240..0.870 y 1.000..1.500: expected a Metal1.text label on the pin; found none" in out
+
+
+def test_track_pitch_read_from_the_flow():
+    assert template.track_pitch_um() == 0.42
+
+
+def test_track_pitch_follows_flow_home(flow, monkeypatch):
+    edit_track_file(flow, monkeypatch, "Metal2 pitch 0.84")
+    assert template.track_pitch_um() == 0.84
+
+
+@pytest.mark.parametrize("change, message", [
+    ("delete", "the flow's track definition is missing: {path}"),
+    ("drop Metal2", "no make_tracks line for Metal2 in {path}"),
+    ("comment Metal2", "no make_tracks line for Metal2 in {path}"),
+    ("Metal2 without x pitch", "no make_tracks line for Metal2 in {path}"),
+    ("unset FLOW_HOME", "FLOW_HOME is not set: the pin size comes from the flow's track definition"),
+])
+def test_track_definition_missing_fails(flow, monkeypatch, change, message):
+    edit_track_file(flow, monkeypatch, change)
+    with pytest.raises(template.TemplateError) as error:
+        template.pin_min_width_um()
+    assert str(error.value) == message.format(path=flow)
+
+
+@pytest.mark.parametrize("change, says", [
+    ("delete", r"check template: FAIL \(cannot run: TemplateError: the flow's track definition is missing: "),
+    ("drop Metal2", r"check template: FAIL \(cannot run: TemplateError: no make_tracks line for Metal2 in "),
+    ("Metal2 pitch 0.4.2", r"check template: FAIL \(cannot run: TemplateError: make_tracks Metal2 in .* gives no positive -x_pitch: 0\.4\.2"),
+    ("Metal2 pitch 0", r"check template: FAIL \(cannot run: TemplateError: make_tracks Metal2 in .* gives no positive -x_pitch: 0"),
+])
+def test_check_without_track_pitch_fails(check, flow, monkeypatch, change, says):
+    items = row_cell.row_items()  # drawn while the pitch can still be read
+    edit_track_file(flow, monkeypatch, change)
+    code, out = check(items)
+    assert code == 1, out
+    assert re.match(says, out.splitlines()[-1]), out
 
 
 def test_missing_substrate_cont_fails(check):
@@ -94,6 +185,20 @@ def test_missing_substrate_cont_fails(check):
     code, out = check(items)
     assert code == 1
     assert "substrate tie (Cont.drawing)" in out and "found missing at x 0.720" in out
+
+
+@pytest.mark.parametrize("item, y_um", [("substrate tie", 0.0), ("well tie", 3.78)])
+@pytest.mark.parametrize("x_um", [0.48, 1.44])
+def test_extra_tie_cont_fails(check, item, y_um, x_um):
+    # a 0.16 um square between two site centres, inside the tie's Activ band
+    items = row_cell.row_items()
+    items[item].append(("Cont.drawing", (x_um - 0.08, y_um - 0.08, x_um + 0.08, y_um + 0.08)))
+    code, out = check(items)
+    assert code == 1
+    band = "y -0.150..0.150" if item == "substrate tie" else "y 3.630..3.930"
+    assert (f"{CELL}: {item} (Cont.drawing): expected one 0.160 square on each of 4 site centres "
+            f"x 0.240 + 0.480 k inside x 0.000..1.920 {band}; found extra at x {x_um:.3f}") in out.splitlines()
+    assert out.splitlines()[-1] == "check template: FAIL (1 item)"
 
 
 def test_extra_psd_fails(check):

@@ -156,6 +156,37 @@ def test_cdl_count(tmp_path):
         widths.cdl_fingers(cdl, CELL)
 
 
+@pytest.mark.parametrize("other", ["sg13g2_inv_1", f"{CELL}0", None])
+def test_cdl_without_the_cell_fails(tmp_path, other):
+    cdl = tmp_path / "c.cdl"
+    cdl.write_text("" if other is None else
+                   f".SUBCKT {other} A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1\n.ENDS\n")
+    with pytest.raises(widths.CdlError) as error:
+        widths.cdl_fingers(cdl, CELL)
+    assert str(error.value) == f"{cdl} has no .SUBCKT {CELL}"
+
+
+def test_cdl_count_stops_at_ends(tmp_path):
+    # the top-level device sits between the cell's .ENDS and the next .SUBCKT: only .ENDS
+    # keeps it out of the count, since a .SUBCKT line closes the cell by itself
+    cdl = tmp_path / "c.cdl"
+    cdl.write_text(
+        ".SUBCKT sg13g2_inv_1 A Y VDD VSS\n"
+        "MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1\n"
+        ".ENDS\n"
+        f".SUBCKT {CELL} A Y VDD VSS\n"
+        "MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=2\n"
+        "MP0 Y A VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1\n"
+        ".ENDS\n"
+        "MTOP Y A VSS VSS sg13_lv_nmos m=4 w=0.50u l=0.13u ng=1\n"
+        ".SUBCKT sg13g2_buf_1 A X VDD VSS\n"
+        "MN0 X A VSS VSS sg13_lv_nmos m=8 w=0.74u l=0.13u ng=1\n"
+        ".ENDS\n"
+        "XTOP A Y VDD VSS sg13g2_buf_1\n"
+        ".END\n")
+    assert widths.cdl_fingers(cdl, CELL) == 2 + 1
+
+
 def test_command_line_takes_the_config(tmp_path):
     row_cell.write_cell(tmp_path, CELL, with_gates([("NMOS", 0.60, 0.50)]), [("NMOS", 0.50)])
     config = row_cell.write_config(tmp_path, [CELL])

@@ -85,7 +85,7 @@ def test_pins_in_cdl_order_with_directions(tmp_path, capsys):
 def test_pin_rectangles(tmp_path, capsys):
     _, text, _ = run(tmp_path, capsys)
     found = pins(text)
-    # Pin A by hand: drawn Metal1.pin box from (0.30, 1.00) to (0.87, 1.54) um; LEF RECT is
+    # Pin A: drawn Metal1.pin box from (0.30, 1.00) to (0.87, 1.54) um; LEF RECT is
     # llx lly urx ury in um, trailing zeros dropped.
     assert found["A"]["rects"] == ["0.3 1 0.87 1.54"]
     # Pin Y is an L of two overlapping boxes; merged and cut into horizontal slabs:
@@ -179,6 +179,18 @@ def test_fails_on_cdl_without_pininfo(tmp_path, capsys):
     cdl.write_text("\n".join(l for l in cdl.read_text().splitlines() if "PININFO" not in l) + "\n")
     assert lef.main(config, tmp_path / "lef") == 1
     assert "no *.PININFO line" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("entry", ["A:X", ":I", "A:", "A"])
+def test_fails_on_unreadable_pininfo_entry(tmp_path, capsys, entry):
+    config = lef_cell.write_case(tmp_path)
+    cdl = tmp_path / "cdl" / f"{CELL}.cdl"
+    text = cdl.read_text()
+    assert " A:I " in text
+    cdl.write_text(text.replace(" A:I ", f" {entry} "))
+    assert lef.main(config, tmp_path / "lef") == 1
+    assert f"cannot read *.PININFO entry {entry!r}" in capsys.readouterr().err
+    assert not (tmp_path / "lef" / f"{CELL}.lef").exists()
 
 
 def test_cdl_ports_of_the_latch():

@@ -1,5 +1,5 @@
 * dimpl_latdice_1: D latch, transparent while GATE=1, DICE storage x0..x3.
-* Schematic written by hand (never from layout). Sizes and roles: NOTES.md beside this file.
+* Schematic not generated from the layout. Sizes and roles: NOTES.md beside this file.
 * Q = D while GATE=1; x0 = x2 = !D, x1 = x3 = D; Q = !x0.
 .SUBCKT dimpl_latdice_1 D GATE Q VDD VSS
 *.PININFO D:I GATE:I Q:O VDD:B VSS:B

@@ -13,8 +13,8 @@ from dimpl.pcells import rules as r
 from dimpl.pcells import slices as S
 from dimpl.pcells.slices import RAILS
 
-N_BOTTOM = 480    # NMOS Activ bottom: the tie's pSD top (0.18) + pSD.j (pSD to an NFET gate, 0.30)
-P_TOP = 3300      # PMOS Activ top: the PMOS pSD top (3.60) - pSD.i (pSD enclosure of a PFET gate, 0.30)
+N_BOTTOM = prim.nm(row.load()["substrate_tie"]["psd_y_um"][1]) + r.PSD_TO_NGATE   # NMOS Activ bottom
+P_TOP = prim.nm(row.load()["psd"]["y_um"][1]) - r.PSD_ENC_PGATE                    # PMOS Activ top
 FIRST_X = 260     # first contact column: its Activ keeps half Act.b from the cell side
 EDGE = r.CNT // 2 + r.ACT_ENC_CNT + r.ACT_SPACE // 2   # last contact column to the cell side
 REROUTES = 4      # routings again with a via forbidden where it left too small a piece

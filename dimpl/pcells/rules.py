@@ -1,7 +1,9 @@
 """Design-rule numbers that the generator draws to, in nm, each named by its rule in
-the kit's layout rules (SG13G2 Layout Rules, sections 5.5 to 5.19)."""
+the kit's layout rules (SG13G2 Layout Rules, sections 5.5 to 5.19). The channel length is the
+template's [tid] l_um, which Gat.a1 (0.13 um least) allows."""
+from dimpl import template as row
 
-L = 130                 # Gat.a1: 1.2 V NFET and PFET channel length (the [tid] l_um)
+L = round(row.load()["tid"]["l_um"] * 1000)
 GAT_EXT = 180           # Gat.c: GatPoly end cap over Activ
 GAT_SPACE = 180         # Gat.b: GatPoly space
 GAT_TO_ACT = 70         # Gat.d: GatPoly space to Activ
@@ -25,6 +27,8 @@ V1_SPACE = 220          # V1.b: Via1 space
 M2_AREA = 144000        # M2.d: Metal2 area (nm2)
 M2_ENC_V1 = 5           # M2.c: Metal2 enclosure of Via1
 M2_ENDCAP_V1 = 50       # M2.c1: Metal2 end-cap enclosure of Via1
+PSD_ENC_PGATE = 300     # pSD.i: pSD enclosure of a PFET gate
+PSD_TO_NGATE = 300      # pSD.j: pSD space to an NFET gate
 
 # Derived pitches of the generator's column grid.
 # A contact column and the next gate column are HALF apart: half a Cont, Cnt.f, half a gate,

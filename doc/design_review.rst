@@ -1,0 +1,257 @@
+Design review table
+===================
+
+This table holds every finding of the design review of the plan (round 1, ids O, L and B,
+and round 2, ids R) and the four cases of the plan's second review (ids C1 to C4). Each row
+gives the case that fails, its severity, the fix or the reason there is none, and the test or
+run that covers it. A finding whose part is not built yet names its row in signoff/pending.
+
+Severity is high where the finding lets a wrong cell, figure or view pass sign-off, medium
+where it breaks a budget or a later step, and low where it only delays a part. Round 2 and
+the second review gave their own severities, which are kept.
+
+Tests are named as FILE::TEST under tests/. "signoff run" is
+``signoff run signoff/dimpl.toml``, which ``make test`` calls, and the check or row after it
+is the item of its report that judges the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - O1
+     - [[rebuilt]] compared each view with itself, so a stale LEF, Liberty or Verilog passed.
+     - high
+     - ``make lef`` writes build/views/lef, and only ``make views`` copies it to views/lef.
+       [[rebuilt]] pairs views/lef/*.lef with build/views/lef/*.lef. Liberty and Verilog join
+       [[rebuilt]] with their views.
+     - signoff run, check rebuilt, for the LEF. Liberty and Verilog are not built yet
+       (brief:view:lib_typ_1p20V_25C, brief:view:lib_slow_1p08V_125C, brief:view:verilog).
+   * - O2
+     - Characterisation with 4 x 4 constraint tables and 12 halvings took about 80 minutes
+       per flip-flop and corner on 2 cores.
+     - high
+     - 5 x 5 delay and 3 x 3 constraint grids, one edge-train run per point and a short fixed
+       bisection. Seconds per run are measured before the grids are fixed.
+     - Not built yet (brief:view:lib_typ_1p20V_25C, brief:view:lib_slow_1p08V_125C).
+   * - O3
+     - A fault build imported the installed dimpl, so the patched copy built an unchanged GDS.
+     - high
+     - dimpl is never installed. pyproject.toml lists dependencies only, and every Makefile
+       recipe runs ``PYTHONPATH=. python -m dimpl`` with relative paths.
+     - signoff run, check faults: narrow_nmos and nwell_edge are patched into a copy whose
+       ``make gds`` rebuilds the GDS with the copy's code, and ``make checks`` then fails.
+   * - O4
+     - A floating p node or a redundant copy that flips while the bit holds counted as an
+       upset.
+     - high
+     - An upset is a change of the stored bit. p-node and single-copy flips are logged as
+       latent. The direction of a strike comes from the node's diffusion.
+     - Not built yet (brief:study:injection).
+   * - O5
+     - CTS rebuilt each chain's clock net, so the test chip's ripple drivers lost their
+       meaning.
+     - medium
+     - A pre-CTS hook sets dont_touch on the drivers and skips their nets in CTS. A block test
+       reads 6_final.v and checks each latch's clock pin against its driver's net.
+     - Not built yet (brief:study:block).
+   * - L1
+     - A p node's flip was judged as lost data.
+     - high
+     - The state is set by a real write with no .ic, and the upset is judged on the stored bit.
+     - The strike bench writes the state with D and the closing GATE edge and no .ic:
+       test_strike.py::test_deck_input_edges and ::test_write_failed_guard_at_half_vdd. The
+       injection bench is not built yet (brief:study:injection).
+   * - L2
+     - The kit-latch proof could not catch a reversed strike, because "min 1" passed when
+       only the node-at-1 targets upset.
+     - high
+     - The kit latch must upset on all 4 single targets. Each struck node's level is checked
+       before the pulse. Wrong-sense runs are counted and bounded at 0.
+     - In the strike bench: test_strike.py::test_kit_latch_upsets_from_one_strike_on_qint,
+       ::test_wrong_direction_voids_the_run, ::test_source_charge_is_i0_times_ta_minus_tb,
+       ::test_strike_without_positive_charge_fails and
+       ::test_strike_command_without_positive_charge_fails. The rows kit_latch_upsets and
+       charge_sense and the fault reversed_strike are not built yet
+       (brief:spec:kit_latch_upsets, brief:spec:charge_sense, brief:fault:reversed_strike).
+   * - L3
+     - The width and template checks passed on nothing: a missing layer, a missing GDS or a
+       cell with no gate gave a pass.
+     - high
+     - Layers are looked up by kit name with find_layer, the cell list comes from
+       signoff/dimpl.toml, and the gate count must equal the CDL's sum of ng x m.
+     - test_check_template.py::test_missing_layer_fails, ::test_missing_gds_fails,
+       ::test_garbled_gds_fails. test_check_widths.py::test_cell_without_activ_fails,
+       ::test_missing_gds_fails, ::test_garbled_gds_fails,
+       ::test_gate_count_unequal_to_cdl_fails, ::test_cell_without_gate_fails,
+       ::test_missing_cdl_fails, ::test_cdl_count, ::test_cdl_without_the_cell_fails,
+       ::test_cdl_count_stops_at_ends.
+   * - L4
+     - rename_injected_node made the bench exit non-zero, which signoff does not count as a
+       catch, and layout faults had no build step.
+     - medium
+     - rename_injected_node is an own test with ``command`` and ``says``. Layout faults build
+       with ``make gds``.
+     - The layout faults narrow_nmos and nwell_edge build in their copy (signoff run, check
+       faults). In the strike bench, test_strike.py::test_unknown_node_fails_and_prints_no_figure.
+       rename_injected_node is not built yet (brief:fault:rename_injected_node).
+   * - L5
+     - Pairs across master and slave, and the C-element's node, had no hold mode.
+     - medium
+     - Cross pairs are struck at both clock levels and the lesser charge is kept. cy is struck
+       with A and B unequal.
+     - Not built yet (brief:study:injection).
+   * - B1
+     - The characterisation row of the CI budget was about ten times too small.
+     - high
+     - As O2. The budget is a run count times measured seconds.
+     - Not built yet (brief:view:lib_typ_1p20V_25C, brief:view:lib_slow_1p08V_125C).
+   * - B2
+     - The injection study needed 8 to 15 core-hours, more than an issue or a session.
+     - medium
+     - Three time-constant pairs on the central cells only, one cell family an issue, runs
+       resumable from finished folders.
+     - Not built yet (brief:study:injection).
+   * - B3
+     - The characterisation issue did not fit three hours.
+     - medium
+     - The characteriser comes first on dimpl_latdice_1 alone, the constraint searches with
+       dimpl_dfdice_1.
+     - The plan's order of work. No test applies.
+   * - B4
+     - The first issues routed a block that needed the cells' Liberty, which did not exist yet.
+     - medium
+     - The first issue stops at the drawn checks, with routed, logic, liberty and arcs pending.
+     - signoff run reports routed, logic, liberty and arcs open, each held by its row in
+       signoff/pending.
+   * - B5
+     - The fault swap_d_clk_logic and the datasheets came before the parts they need.
+     - low
+     - swap_d_clk_logic comes with dimpl_dftdice_1's Liberty and Verilog, and the
+       critical-charge column of the datasheets comes after the study.
+     - Not built yet (brief:fault:swap_d_clk_logic, brief:view:datasheets).
+   * - R1
+     - pi and x(i-1) are the two sides of one block transistor, so no F-DICE cell could meet
+       pair_spacing and near_pair could never count.
+     - high
+     - A pair joined by one transistor's channel is reported with its distances and critical
+       charge and is not bounded.
+     - Not built yet (dimpl:spec:pair_spacing).
+   * - R2
+     - CI ran over 60 minutes once the library existed: slow characterisation, 60 s cell
+       builds and faults that rebuild the whole library.
+     - high
+     - 100 CPU seconds per cell and corner, 30 s per cell build, and each fault builds only
+       its cell.
+     - Open. dimpl_latdice_1 builds in about 2.5 minutes and each fault rebuilds the library
+       (brief:layout:build_seconds).
+   * - R3
+     - s0a and s1a of DMR_SL always hold the same value about 1.02 um apart, and the pair was
+       never struck or measured.
+     - medium
+     - Every pair of the storage nodes in CELL.toml is struck and measured, across latches too.
+     - Not built yet (dimpl:spec:pair_spacing, brief:study:injection).
+   * - R4
+     - near_pair written against the first generator would stop applying once the compact
+       generator replaced it.
+     - medium
+     - near_pair comes with the compact generator.
+     - Not built yet (brief:fault:near_pair).
+   * - C1
+     - One clock driver feeding both transmission gates: one hit on gn or gp opens both,
+       writes x0 and x2 together, and the latch flips.
+     - high
+     - Each transmission gate of dimpl_latdice_1 has its own clock driver (gn0 and gp0 for TG1,
+       gn2 and gp2 for TG2), so a hit writes one node and the DICE core restores it.
+     - signoff run, rows inner_clock_upsets, clock_strike_charge_error and
+       clock_strike_wrong_sense at typ and slow. test_strike.py::
+       test_one_clock_hit_flips_the_shared_driver_latch_only, on
+       tests/cases/latdice_shared_driver.cdl, which
+       ::test_shared_driver_case_is_made_from_the_current_cell keeps equal to the current CDL.
+   * - C2
+     - A setup, hold or pulse-width search that looks only at Q can accept a margin at which
+       an x or p node of an F-DICE cell has not settled.
+     - medium
+     - Searches for F-DICE cells also require every x and p node within a stated tolerance of
+       its long-margin level after the closing edge.
+     - Not built yet (brief:criteria:fdice_settle).
+   * - C3
+     - One self-refresh mux feeding TG1 and TG2 from one slave node is a single node whose hit
+       across the master's closing edge writes a wrong value into both copies.
+     - high
+     - TG1 and TG2 are fed through separate muxes from separate slave nodes.
+     - Not built yet (brief:cell:dimpl_dftdicerf_1:split_refresh).
+   * - C4
+     - A pair of storage nodes that upsets together is safe only if one particle cannot reach
+       both drains.
+     - high
+     - A least drain spacing for storage pairs, measured on every layout and bounded by the
+       specification row pair_spacing.
+     - Open. The pair study on the schematic, doc/study/pairs_schematic.md, whose
+       test_pairs.py::test_committed_report_is_made_from_the_current_schematic fails when
+       the schematic changes. The spacing bench is not built yet (dimpl:spec:pair_spacing).
+
+Figures
+-------
+
+Case C1 was run on the schematic with ``python3 benches/strike_clock.py``: 40 ngspice-45
+runs at 500 fC, (tb, ta) = (20 ps, 150 ps), both stored bits, typ and slow, on
+cells/dimpl_latdice_1/dimpl_latdice_1.cdl and tests/cases/latdice_shared_driver.cdl. The
+largest charge error was 0.0166 % and no run had the wrong sense.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Targets
+     - Upsets at typ
+     - Upsets at slow
+   * - shared driver (gn, gp)
+     - 2 nodes x 2 bits
+     - 3 of 4
+     - 3 of 4
+   * - dimpl_latdice_1, clock nodes gn0 gp0 gn2 gp2
+     - 4 nodes x 2 bits
+     - 0 of 8
+     - 0 of 8
+   * - dimpl_latdice_1, storage nodes x0 to x3
+     - 4 nodes x 2 bits
+     - 0 of 8
+     - 0 of 8
+
+In the shared-driver netlist the hit on gp with a stored 1 flips x2 alone and the latch
+holds. In dimpl_latdice_1 each clock hit flips the one node its gate writes, and the bit
+holds.
+
+For case C4, the study "dimpl_latdice_1: two-node strikes on the schematic"
+(``python3 benches/pairs.py``, 110 ngspice-45 runs at typ) finds that all six x-node pairs
+upset within 1000 fC, at 10.7 to 54.4 fC over both stored bits. The least charge per pair
+runs from 10.7 fC (x2 x3) to 21.7 fC (x0 x2), and x0 x2 and x1 x3 upset in both stored bits.
+
+Known misses of the tests
+-------------------------
+
+A mutation draw on the own checks and the strike bench (one token changed per mutant, pytest
+on a copy, seed 20261220) left survivors. Tests now kill each of them except the first below.
+The others in this list are weaknesses found by reasoning, not by a failing case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Where
+     - What stays open
+     - Why
+   * - dimpl/checks/layout.py, ``read_cell``
+     - ``cell.flatten(True)`` changed to ``cell.flatten(False)`` survives.
+     - The flag only prunes child cells left unreferenced by the flattening. The checks and the
+       LEF writer read the named cell alone and never list other cells, so no output changes.
+   * - benches/strike.py, the upset line
+     - The tests move Q 3 mV past and short of VDD/2, so ``gt`` and ``ge`` are not told apart.
+     - A Q that ends exactly VDD/2 from its start is not a state a latch holds.
+   * - benches/strike.py, ``charge_error_pct``
+     - The magnitude of the closed form in the divisor is reached only by a direct test.
+     - The bench refuses a charge of 0 fC or less before any run, so no run can reach it.

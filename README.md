@@ -41,12 +41,12 @@ The last line that `signoff run` prints is the verdict:
 | path | what |
 |---|---|
 | dimpl/ | the package: row template (template.toml), kit layers (tech.py), PCells, LEF writer, own checks, `dimpl` command |
-| cells/CELL/ | CELL.cdl, the schematic, written by hand; CELL.toml, pins, function and PCell parameters |
+| cells/CELL/ | CELL.cdl, the schematic, not generated from the layout; CELL.toml, pins, function and PCell parameters |
 | views/ | committed views (lef/; lib/, verilog/ and datasheets/ to come), written only by `make views` |
-| benches/ | plain ngspice decks and the strike benches |
+| benches/ | plain ngspice decks, the strike benches, and benches/kit_row.py, which counts the kit cells that share the row |
 | signoff/ | dimpl.toml (implementation), dimpl.limits.toml (specification, locked), pending (open items) |
-| tests/ | pytest; cases/ (inputs the project writes), fixtures/, faults/ (deliberate-bug patches) |
-| docs/ | study reports, review table (docs/review.md) |
+| tests/ | pytest; cases/ (inputs the project writes), faults/ (deliberate-bug patches) |
+| doc/ | study reports, and the review table doc/design_review.rst |
 | build/ | everything built: gds/, views/, extracted/, signoff/; never committed |
 
 ## Cells

@@ -99,11 +99,8 @@ With the extracted netlist, gn2 rises in 146 ps (10..90 %, 81 ps 20..80 %) at sl
 103 ps at sf, over the deck's 100 ps budget (`latdice_write_slow_ext`,
 `latdice_write_sf_ext`). The extracted netlist puts 3.3 fF of wiring on gn0 and 3.9 fF on
 gn2 (0.80 fF and 0.60 fF of it to GATE, which falls while gn rises), on top of the 2.20 um
-of gate each drives. A copy of the folder `latdice_write_slow_ext` with MPA1 and MPB1 (X9, X18) set to 1.00 um
-in its netlist (diffusion areas and wiring unchanged, `build/sim/try_slow_ext_mpa1_mpb1_w1p00`)
-brings gn2 rise to 87 ps and fails to 0; 0.84 um gives 106 ps
-(`build/sim/try_slow_ext_mpa1_mpb1_w0p84`). Widening MPA1, MPB1 changes the CDL and the
-layout.
+of gate each drives. Wider MPA1 and MPB1 would speed the edge. They change the CDL and the
+layout, so they are left for the compact layout, where the wiring on gn0 and gn2 changes too.
 
 ## 5. Not covered
 
