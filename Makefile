@@ -7,14 +7,15 @@
 PYTHON ?= build/venv/bin/python
 DIMPL = PYTHONPATH=. $(PYTHON) -m dimpl
 CONFIG = signoff/dimpl.toml
-# extracted for the injection bench: the DICE latch and its kit reference
+# extracted for the characteriser and the strike benches: the DICE latch and its kit reference
 EXTRACT_CELLS = dimpl_latdice_1 sg13g2_dlhq_1
+BLOCK = build/block/results/ihp-sg13g2/dimpl_chains/base
 
-.PHONY: all gds lef checks extract views test clean
+.PHONY: all gds lef checks extract lib verilog block views test clean
 # the steps are ordered, not independent: each reads what the one before wrote
 .NOTPARALLEL:
 
-all: gds lef checks extract
+all: gds lef checks extract lib verilog block
 
 gds:
 	$(DIMPL) build
@@ -29,15 +30,31 @@ checks:
 extract:
 	signoff extract $(CONFIG) $(EXTRACT_CELLS)
 
+lib:
+	$(DIMPL) char
+
+verilog:
+	$(DIMPL) verilog --lib build/views/lib/dimpl_typ_1p20V_25C.lib --out build/views/verilog
+
+# ORFS does not place again when only a cell's LEF or GDS changed, so the old run goes first.
+block:
+	PYTHONPATH=. $(PYTHON) -m block.chains
+	rm -rf build/block/logs build/block/objects build/block/reports build/block/results
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/config.mk \
+		WORK_HOME=$(CURDIR)/build/block finish
+
 views:
-	mkdir -p views/lef
+	mkdir -p views/lef views/lib views/verilog
 	cp build/views/lef/*.lef views/lef/
+	cp build/views/lib/*.lib views/lib/
+	cp build/views/verilog/*.v views/verilog/
 
 # signoff's exit code is the recipe's: OPEN and PASS exit 0, FAIL 1 (make then stops non-zero).
 # -v lists the items that passed too, so the CI log shows each row.
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory checks
+	PYTHONPATH=. $(PYTHON) -m block.check_clocks $(BLOCK)/6_final.v
 	signoff run -v $(CONFIG)
 
 # everything under build/ but the venv

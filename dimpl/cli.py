@@ -4,6 +4,16 @@ import sys
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+
+    # char and verilog parse their own options
+    if argv and argv[0] == "char":
+        from dimpl import char as job
+        return job.main(argv[1:])
+    if argv and argv[0] == "verilog":
+        from dimpl import verilog as job
+        return job.main(argv[1:])
+
     parser = argparse.ArgumentParser(prog="dimpl", description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
 
@@ -18,6 +28,9 @@ def main(argv=None):
     check = sub.add_parser("check", help="own checks on the built GDS")
     check.add_argument("what", choices=["template", "widths"])
     check.add_argument("--config", default="signoff/dimpl.toml")
+
+    sub.add_parser("char", help="Liberty at each corner from the extracted netlists (its own options)")
+    sub.add_parser("verilog", help="Verilog models with specify blocks from the typical Liberty (its own options)")
 
     args = parser.parse_args(argv)
     try:

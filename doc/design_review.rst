@@ -26,18 +26,19 @@ is the item of its report that judges the finding.
    * - O1
      - [[rebuilt]] compared each view with itself, so a stale LEF, Liberty or Verilog passed.
      - high
-     - ``make lef`` writes build/views/lef, and only ``make views`` copies it to views/lef.
-       [[rebuilt]] pairs views/lef/*.lef with build/views/lef/*.lef. Liberty and Verilog join
-       [[rebuilt]] with their views.
-     - signoff run, check rebuilt, for the LEF. Liberty and Verilog are not built yet
-       (brief:view:lib_typ_1p20V_25C, brief:view:lib_slow_1p08V_125C, brief:view:verilog).
+     - ``make lef``, ``make lib`` and ``make verilog`` write build/views, and only
+       ``make views`` copies it to views. [[rebuilt]] pairs each views folder with its
+       build/views folder.
+     - signoff run, check rebuilt: views/lef, views/lib and views/verilog against
+       build/views. ``make lib`` and ``make verilog`` write only under build/views.
    * - O2
      - Characterisation with 4 x 4 constraint tables and 12 halvings took about 80 minutes
        per flip-flop and corner on 2 cores.
      - high
      - 5 x 5 delay and 3 x 3 constraint grids, one edge-train run per point and a short fixed
        bisection. Seconds per run are measured before the grids are fixed.
-     - Not built yet (brief:view:lib_typ_1p20V_25C, brief:view:lib_slow_1p08V_125C).
+     - Open. dimpl_latdice_1 is characterised in 51 runs per corner, 25 of them for the 5 x 5
+       tables. The CPU seconds are under B1.
    * - O3
      - A fault build imported the installed dimpl, so the patched copy built an unchanged GDS.
      - high
@@ -58,7 +59,11 @@ is the item of its report that judges the finding.
      - medium
      - A pre-CTS hook sets dont_touch on the drivers and skips their nets in CTS. A block test
        reads 6_final.v and checks each latch's clock pin against its driver's net.
-     - Not built yet (brief:study:block).
+     - ``make test`` runs ``python -m block.check_clocks`` on the routed 6_final.v of the
+       latch chain. test_block.py::test_case_fails holds its failing cases, among them
+       block_cts_without_hook, the netlist of a real CTS run without the hook, and
+       ::test_case_passes the same run with the hook.
+       The chains of the other cells are not built yet (brief:study:block).
    * - L1
      - A p node's flip was judged as lost data.
      - high
@@ -109,7 +114,9 @@ is the item of its report that judges the finding.
      - The characterisation row of the CI budget was about ten times too small.
      - high
      - As O2. The budget is a run count times measured seconds.
-     - Not built yet (brief:view:lib_typ_1p20V_25C, brief:view:lib_slow_1p08V_125C).
+     - Open. ``make lib`` on 8 cores took 129.4 CPU s at typ and 122.1 CPU s at slow for
+       dimpl_latdice_1, 2.55 and 2.40 s per run, against 100 CPU s per cell and corner
+       (brief:char:cpu_budget).
    * - B2
      - The injection study needed 8 to 15 core-hours, more than an issue or a session.
      - medium
@@ -125,9 +132,10 @@ is the item of its report that judges the finding.
    * - B4
      - The first issues routed a block that needed the cells' Liberty, which did not exist yet.
      - medium
-     - The first issue stops at the drawn checks, with routed, logic, liberty and arcs pending.
-     - signoff run reports routed, logic, liberty and arcs open, each held by its row in
-       signoff/pending.
+     - The first issue stops at the drawn checks, with routed, logic, liberty and arcs pending,
+       and the block comes with the first Liberty.
+     - signoff run, checks liberty, arcs, logic and routed, pass on dimpl_latdice_1 and the
+       routed latch chain.
    * - B5
      - The fault swap_d_clk_logic and the datasheets came before the parts they need.
      - low
@@ -255,3 +263,11 @@ The others in this list are weaknesses found by reasoning, not by a failing case
    * - benches/strike.py, ``charge_error_pct``
      - The magnitude of the closed form in the divisor is reached only by a direct test.
      - The bench refuses a charge of 0 fC or less before any run, so no run can reach it.
+   * - tests/test_verilog.py, ``test_icarus_setup_violation_gives_x``
+     - A $setuphold violation does not reach the notifier in Icarus Verilog. The test stays
+       as a listed miss.
+     - Icarus Verilog 13 parses timing checks and warns "Timing checks are not supported".
+       ``test_icarus_notifier_drives_x`` shows that a notifier toggle drives Q to x.
+   * - dimpl/verilog.py, the table point
+     - The model's delays are the Liberty's at 18.6 ps and 1 fF, nearly unloaded.
+     - The load index nearest four sg13g2_inv_1 inputs (11.5 fF) on the kit's grid is 1 fF.

@@ -206,6 +206,8 @@ def draw(cell, slices, pins, pin_size):
     for name, (x0, y0) in pins.items():
         pin_boxes[name] = maze.box(x0, y0, x0 + pin_size[0], y0 + pin_size[1])
         board.add("Metal1", pin_boxes[name], name)
+        # no Metal2 over a pin, so that a block's router can land a Via1 anywhere on it
+        board.add("Metal2", pin_boxes[name], None)
         terminals.setdefault(name, []).append(("strap", pin_boxes[name]))
     pads = place_pads(board, terminals, ys)
     nets = {}

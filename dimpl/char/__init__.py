@@ -1,0 +1,3 @@
+from dimpl.char.command import main
+
+__all__ = ["main"]

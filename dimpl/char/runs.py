@@ -1,0 +1,160 @@
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from dimpl.char.decks import KIT, CharError, kit_root
+
+DECK = "deck.sp"
+LOG = "deck.log"
+WAVES = "waves.txt"
+FAILED = ("error", "fatal", "timestep too small", "simulation(s) aborted", "doanalyses:")
+VALUE = re.compile(r"^\s*([a-z][\w().]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
+
+
+@dataclass
+class Run:
+    """A deck and its folder; a run either writes waves.txt or prints its values."""
+    folder: Path
+    deck: str
+    writes_waves: bool = True
+    seconds: float = 0.0
+    cpu: float = 0.0
+    text: str = ""
+    waves: "Waves" = field(default=None, repr=False)
+    values: dict = field(default_factory=dict, repr=False)
+
+
+class Waves:
+    """The vectors that wrdata wrote, by name, with the measures taken on them."""
+
+    def __init__(self, folder, names, columns):
+        self.folder = folder
+        self.time = columns[0]
+        self.vectors = dict(zip(names[1:], columns[1:]))
+
+    def __getitem__(self, name):
+        if name not in self.vectors:
+            raise CharError(f"{self.folder}: ngspice wrote no vector {name}")
+        return self.vectors[name]
+
+    def crossings(self, name, volts, rising, start, end):
+        """Times at which the vector crosses volts in the given sense, within [start, end]."""
+        values = self[name] - volts
+        if not rising:
+            values = -values
+        at = np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0))
+        times = self.time[at] + (self.time[at + 1] - self.time[at]) * (
+            -values[at] / (values[at + 1] - values[at]))
+        return times[(times >= start) & (times <= end)]
+
+    def crossing(self, name, volts, rising, start, end, what):
+        """The first crossing; a missing one fails with the run folder."""
+        found = self.crossings(name, volts, rising, start, end)
+        if not len(found):
+            sense = "rise through" if rising else "fall through"
+            raise CharError(f"{self.folder}: no {what}: {name} does not {sense} {volts:.4g} "
+                            f"between {start * 1e9:.4f} and {end * 1e9:.4f} ns")
+        return float(found[0])
+
+    def at(self, name, when):
+        self.inside(when, when)
+        return float(np.interp(when, self.time, self[name]))
+
+    def inside(self, start, end):
+        if start < self.time[0] - 1e-15 or end > self.time[-1] + 1e-15:
+            raise CharError(f"{self.folder}: {start * 1e9:.4f} to {end * 1e9:.4f} ns is outside "
+                            f"the transient (0 to {self.time[-1] * 1e9:.4f} ns)")
+
+    def window(self, name, start, end):
+        """(times, values) of a vector from start to end, both ends interpolated."""
+        self.inside(start, end)
+        keep = (self.time > start) & (self.time < end)
+        times = np.concatenate([[start], self.time[keep], [end]])
+        values = np.interp(times, self.time, self[name])
+        return times, values
+
+    def integral(self, name, start, end):
+        times, values = self.window(name, start, end)
+        return float(np.trapezoid(values, times))
+
+    def extreme(self, name, start, end, highest):
+        _, values = self.window(name, start, end)
+        return float(values.max() if highest else values.min())
+
+
+def read_waves(folder):
+    path = Path(folder) / WAVES
+    if not path.is_file():
+        raise CharError(f"{folder}: ngspice wrote no {WAVES}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise CharError(f"{folder}: {WAVES} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise CharError(f"{folder}: cannot read {WAVES}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.isfinite(data).all():
+        raise CharError(f"{folder}: {WAVES} has rows that do not match its {len(names)} names")
+    return Waves(folder, names, data.T)
+
+
+def execute(run):
+    """One ngspice process, one thread, in the run's own folder."""
+    folder = Path(run.folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / DECK).write_text(run.deck)
+    shutil.copy(kit_root(KIT) / ".spiceinit", folder / ".spiceinit")
+    if shutil.which("ngspice") is None:
+        raise CharError("ngspice is not on PATH")
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    with open(folder / LOG, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", DECK], cwd=folder, env=env, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = code = os.waitstatus_to_exitcode(status)
+    run.seconds = time.monotonic() - start
+    run.cpu = usage.ru_utime + usage.ru_stime
+    run.text = (folder / LOG).read_text(errors="replace")
+    errors = [line.strip() for line in run.text.splitlines()
+              if line.strip().lower().startswith(FAILED)]
+    if code != 0 or errors:
+        raise CharError(f"{folder}: ngspice failed: {errors[0] if errors else f'exit {code}'}")
+    if run.writes_waves:
+        run.waves = read_waves(folder)
+    for line in run.text.splitlines():
+        found = VALUE.match(line)
+        if found:
+            run.values[found[1].lower()] = float(found[2])
+    return run
+
+
+def workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def run_jobs(jobs, spent):
+    """Run the deck of every (key, job) on a pool as wide as the CPUs this process may use,
+    then read each run in turn. The first failure stops the rest. spent gathers the wall and
+    CPU seconds of each run under its key."""
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = [(key, job, pool.submit(execute, job.run)) for key, job in jobs]
+        try:
+            for key, job, future in futures:
+                future.result()
+                spent.setdefault(key, []).append((job.run.seconds, job.run.cpu))
+                job.read(job.run)
+        except BaseException:
+            for _, _, future in futures:
+                future.cancel()
+            raise

@@ -11,9 +11,21 @@ their value when a particle strikes two storage nodes at once (DICE and F-DICE s
 From the project root:
 
 ```
-make          # builds every cell and view into build/
-make test     # the tests and own checks, then signoff run signoff/dimpl.toml
+make          # builds every cell, its views and the routed block into build/
+make test     # the tests, the own checks and the block's clock test, then signoff run signoff/dimpl.toml
 ```
+
+`make` runs these steps in order, each also a target of its own:
+
+| target | what it writes |
+|---|---|
+| gds | build/gds/CELL.gds, drawn by dimpl's PCells |
+| lef | build/views/lef/CELL.lef |
+| checks | nothing: the row template and total-dose width checks |
+| extract | build/extracted/CELL.spice, by `signoff extract` |
+| lib | build/views/lib/dimpl_typ_1p20V_25C.lib and dimpl_slow_1p08V_125C.lib, by `python -m dimpl char` |
+| verilog | build/views/verilog/CELL.v, from the typical Liberty |
+| block | build/block/, a two-phase chain of dimpl_latdice_1 placed and routed by OpenROAD-flow-scripts |
 
 The last line that `signoff run` prints is the verdict:
 
@@ -32,28 +44,31 @@ The last line that `signoff run` prints is the verdict:
 2. Python 3.11 or later with KLayout's Python module (`klayout`), numpy, liberty-parser and pytest,
    in build/venv (`.ci/run` makes it from pyproject.toml). dimpl itself is never installed:
    every recipe runs `python -m dimpl` with PYTHONPATH=.
-3. ngspice, Magic and netgen, used by signoff; ngspice also runs the benches.
-4. `$PDK_ROOT` holding ihp-sg13g2, and `$FLOW_HOME` (OpenROAD-flow-scripts' flow folder).
-5. GNU make.
+3. ngspice, Magic and netgen, used by signoff; ngspice also runs the characteriser and the benches.
+4. `$PDK_ROOT` holding ihp-sg13g2, and `$FLOW_HOME` (OpenROAD-flow-scripts' flow folder) with
+   openroad, yosys and klayout on PATH, for the block.
+5. Icarus Verilog (iverilog, vvp), for the tests of the Verilog models.
+6. GNU make.
 
 ## Where things are
 
 | path | what |
 |---|---|
-| dimpl/ | the package: row template (template.toml), kit layers (tech.py), PCells, LEF writer, own checks, `dimpl` command |
+| dimpl/ | the package: row template (template.toml), kit layers (tech.py), PCells, LEF writer, characteriser (char/), Verilog writer, own checks, `dimpl` command |
 | cells/CELL/ | CELL.cdl, the schematic, not generated from the layout; CELL.toml, pins, function and PCell parameters |
-| views/ | committed views (lef/; lib/, verilog/ and datasheets/ to come), written only by `make views` |
+| views/ | committed views (lef/, lib/, verilog/; datasheets/ to come), written only by `make views` |
 | benches/ | plain ngspice decks, the strike benches, and benches/kit_row.py, which counts the kit cells that share the row |
+| block/ | the chain generator (chains.py), the flow's configuration, the pre-CTS hook and the clock test (check_clocks.py) |
 | signoff/ | dimpl.toml (implementation), dimpl.limits.toml (specification, locked), pending (open items) |
 | tests/ | pytest; cases/ (inputs the project writes), faults/ (deliberate-bug patches) |
 | doc/ | study reports, and the review table doc/design_review.rst |
-| build/ | everything built: gds/, views/, extracted/, signoff/; never committed |
+| build/ | everything built: gds/, views/, extracted/, char/, block/, signoff/; never committed |
 
 ## Cells
 
 | cell | what it is | state |
 |---|---|---|
-| dimpl_latdice_1 | D latch, DICE storage | drawn: signoff's drc, lvs, pex, lef, original and abutment pass; 26.40 x 3.78 um, 99.79 um2 (figure dimpl_latdice_1.area_um2 of `signoff run signoff/dimpl.toml`, 2026-12-19), 3.24 times sg13g2_dlhq_1 (30.84 um2 in the kit's Liberty); Liberty and Verilog to come |
+| dimpl_latdice_1 | D latch, DICE storage | drawn, characterised at typ and slow, and routed in the block: signoff's drc, lvs, pex, lef, original, abutment, logic, liberty, arcs and routed pass. 26.40 x 3.78 um, 99.79 um2 (figure dimpl_latdice_1.area_um2 of `signoff run signoff/dimpl.toml`), 3.24 times sg13g2_dlhq_1 (30.84 um2 in the kit's Liberty), over the area goal of 1.8 |
 | dimpl_lattdice_1 | D latch, TDICE storage | planned |
 | dimpl_dfdice_1 | D flip-flop, DICE master and slave | planned |
 | dimpl_dftdice_1 | D flip-flop, F-DICE | planned |

@@ -102,8 +102,28 @@ gn2 (0.80 fF and 0.60 fF of it to GATE, which falls while gn rises), on top of t
 of gate each drives. Wider MPA1 and MPB1 would speed the edge. They change the CDL and the
 layout, so they are left for the compact layout, where the wiring on gn0 and gn2 changes too.
 
-## 5. Not covered
+## 5. Liberty beside sg13g2_dlhq_1
+
+The figures below are read from views/lib/dimpl_typ_1p20V_25C.lib and
+dimpl_slow_1p08V_125C.lib, written by `make lib` (`python -m dimpl char` on the extracted
+netlist), and from the kit's Liberty of the same corners. Delays and constraints are at the
+first index, 18.6 ps input slew and 1 fF load.
+
+| figure | typ, dimpl_latdice_1 | typ, sg13g2_dlhq_1 | slow, dimpl_latdice_1 | slow, sg13g2_dlhq_1 |
+|---|---|---|---|---|
+| D->Q rise / fall | 162 / 211 ps | 176 / 156 ps | 282 / 344 ps | 273 / 241 ps |
+| GATE->Q rise / fall | 228 / 237 ps | 151 / 161 ps | 388 / 388 ps | 233 / 250 ps |
+| setup, D rise / fall | 80 / 200 ps | 103 / 46 ps | 152 / 315 ps | 159 / 76 ps |
+| hold, D rise / fall | -27 / -118 ps | -95 / -37 ps | -56 / -200 ps | -147 / -61 ps |
+| D capacitance | 4.51 fF | 2.28 fF | 4.36 fF | 2.13 fF |
+| GATE capacitance | 9.81 fF | 2.28 fF | 9.66 fF | 2.13 fF |
+| leakage, mean of the states | 407 pW | 369 pW | 2026 pW | 1701 pW |
+
+1. GATE carries the two clock drivers and their wiring, 4.3 times the kit latch's input.
+2. The internal energy of Q's arc from D, rising, is 0.0473 pJ at typ, 3.3 times the kit
+   latch's 0.0144 pJ. An edge of D moves db, all four DICE nodes and Q.
+
+## 6. Not covered
 
 1. Wire resistance: the extracted netlist holds capacitance only.
 2. Local mismatch (the kit's mismatch libraries) and the ff and fs corners.
-3. Setup, hold, pulse width and input capacitance: the characteriser's job.
