@@ -11,11 +11,11 @@ CONFIG = signoff/dimpl.toml
 EXTRACT_CELLS = dimpl_latdice_1 sg13g2_dlhq_1
 BLOCK = build/block/results/ihp-sg13g2/dimpl_chains/base
 
-.PHONY: all gds lef checks extract lib verilog block views test clean
+.PHONY: all gds lef checks spacing extract lib verilog block views test clean
 # the steps are ordered, not independent: each reads what the one before wrote
 .NOTPARALLEL:
 
-all: gds lef checks extract lib verilog block
+all: gds lef checks spacing extract lib verilog block
 
 gds:
 	$(DIMPL) build
@@ -26,6 +26,9 @@ lef:
 checks:
 	$(DIMPL) check template
 	$(DIMPL) check widths
+
+spacing:
+	$(DIMPL) spacing
 
 extract:
 	signoff extract $(CONFIG) $(EXTRACT_CELLS)

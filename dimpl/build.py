@@ -30,6 +30,7 @@ def build(cell, config):
     out.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
+    options.gds2_write_timestamps = False
     layout.write(str(out), options)
     return out
 

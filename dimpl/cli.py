@@ -6,12 +6,15 @@ import sys
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
 
-    # char and verilog parse their own options
+    # char, verilog and spacing parse their own options
     if argv and argv[0] == "char":
         from dimpl import char as job
         return job.main(argv[1:])
     if argv and argv[0] == "verilog":
         from dimpl import verilog as job
+        return job.main(argv[1:])
+    if argv and argv[0] == "spacing":
+        from dimpl import spacing as job
         return job.main(argv[1:])
 
     parser = argparse.ArgumentParser(prog="dimpl", description=__doc__)
@@ -31,6 +34,7 @@ def main(argv=None):
 
     sub.add_parser("char", help="Liberty at each corner from the extracted netlists (its own options)")
     sub.add_parser("verilog", help="Verilog models with specify blocks from the typical Liberty (its own options)")
+    sub.add_parser("spacing", help="distances between the sensitive drains of storage pairs (its own options)")
 
     args = parser.parse_args(argv)
     try:

@@ -151,7 +151,9 @@ is the item of its report that judges the finding.
      - high
      - A pair joined by one transistor's channel is reported with its distances and critical
        charge and is not bounded.
-     - Not built yet (dimpl:spec:pair_spacing).
+     - test_spacing.py::test_joined_pair_is_reported_and_not_bounded and
+       ::test_no_bounded_pair_fails. No F-DICE cell is drawn yet, so no measured pair is
+       joined.
    * - R2
      - CI ran over 60 minutes once the library existed: slow characterisation, 60 s cell
        builds and faults that rebuild the whole library.
@@ -165,7 +167,10 @@ is the item of its report that judges the finding.
        never struck or measured.
      - medium
      - Every pair of the storage nodes in CELL.toml is struck and measured, across latches too.
-     - Not built yet (dimpl:spec:pair_spacing, brief:study:injection).
+     - Measured: ``python -m dimpl spacing`` takes every pair of the storage nodes in CELL.toml
+       (test_spacing.py::test_least_is_taken_over_every_cell and
+       ::test_lesser_of_two_pairs_is_reported). Striking waits on the injection bench
+       (brief:study:injection).
    * - R4
      - near_pair written against the first generator would stop applying once the compact
        generator replaced it.
@@ -202,9 +207,10 @@ is the item of its report that judges the finding.
      - high
      - A least drain spacing for storage pairs, measured on every layout and bounded by the
        specification row pair_spacing.
-     - Open. The pair study on the schematic, doc/study/pairs_schematic.md, whose
-       test_pairs.py::test_committed_report_is_made_from_the_current_schematic fails when
-       the schematic changes. The spacing bench is not built yet (dimpl:spec:pair_spacing).
+     - signoff run, row pair_spacing, on the bench spacing (``python -m dimpl spacing``).
+       The pair study, doc/study/pairs_schematic.md, gives each pair's distances beside its
+       critical charge. test_pairs.py::test_committed_report_is_made_from_the_current_schematic
+       and ::test_committed_report_is_made_from_the_current_layout fail when either changes.
 
 Figures
 -------
@@ -242,6 +248,8 @@ For case C4, the study "dimpl_latdice_1: two-node strikes on the schematic"
 (``python3 benches/pairs.py``, 110 ngspice-45 runs at typ) finds that all six x-node pairs
 upset within 1000 fC, at 10.7 to 54.4 fC over both stored bits. The least charge per pair
 runs from 10.7 fC (x2 x3) to 21.7 fC (x0 x2), and x0 x2 and x1 x3 upset in both stored bits.
+In the present layout the closest pair is x2 x3 with a stored 1, whose sensitive drains are
+2.515 um apart centre to centre, and it is also the pair with the least critical charge.
 
 Known misses of the tests
 -------------------------

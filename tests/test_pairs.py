@@ -1,5 +1,7 @@
-"""The pair study (benches/pairs.py), its bisection, its report path and its committed report."""
+"""The pair study (benches/pairs.py), its bisection, its report path, the spacing table it reads
+and its committed report."""
 import hashlib
+import itertools
 import re
 import sys
 from pathlib import Path
@@ -7,12 +9,16 @@ from types import SimpleNamespace
 
 import pytest
 
+from dimpl import spacing
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import pairs  # noqa: E402
+import strike  # noqa: E402
 
 REPORT = ROOT / "doc/study/pairs_schematic.md"
 LAST_HALVING_FC = pairs.Q_MAX_FC / 2 ** pairs.HALVINGS
+LEVELS = {0: {"x0": 1, "x1": 0, "x2": 1, "x3": 0}, 1: {"x0": 0, "x1": 1, "x2": 0, "x3": 1}}
 
 
 def upsets_from(threshold_fc, asked):
@@ -37,11 +43,17 @@ def test_target_that_never_upsets_is_reported_above_the_range():
     assert (found, pairs.fc(found), asked) == (None, "> 1000", [pairs.Q_MAX_FC])
 
 
+def fake_report(rows, runs, checks, digest, found):
+    return f"{digest}\n"
+
+
 def test_report_is_written_under_doc_study(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(pairs, "netlist_digest", lambda: "0123456789ab")
+    monkeypatch.setattr(pairs, "read_spacing", lambda: pairs.Spacing("", "0" * 64, {}))
+    monkeypatch.setattr(pairs, "layout_digest", lambda: "0" * 64)
     monkeypatch.setattr(pairs, "study", lambda: ([], 2, []))
-    monkeypatch.setattr(pairs, "report", lambda rows, runs, checks, digest: f"{digest}\n")
+    monkeypatch.setattr(pairs, "report", fake_report)
     assert pairs.main([]) == 0
     assert (tmp_path / "doc/study/pairs_schematic.md").read_text() == "0123456789ab\n"
 
@@ -50,11 +62,126 @@ def test_schematic_changed_during_the_study_fails(tmp_path, monkeypatch, capsys)
     digests = iter(["0123456789ab", "ba9876543210"])
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(pairs, "netlist_digest", lambda: next(digests))
+    monkeypatch.setattr(pairs, "read_spacing", lambda: pairs.Spacing("", "0" * 64, {}))
+    monkeypatch.setattr(pairs, "layout_digest", lambda: "0" * 64)
     monkeypatch.setattr(pairs, "study", lambda: ([], 2, []))
-    monkeypatch.setattr(pairs, "report", lambda rows, runs, checks, digest: f"{digest}\n")
+    monkeypatch.setattr(pairs, "report", fake_report)
     assert pairs.main([]) == 1
     assert f"{pairs.NETLIST} changed during the study" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
+
+
+def test_layout_changed_during_the_study_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(pairs, "netlist_digest", lambda: "0123456789ab")
+    monkeypatch.setattr(pairs, "read_spacing", lambda: pairs.Spacing("", "0" * 64, {}))
+    monkeypatch.setattr(pairs, "layout_digest", lambda: "1" * 64)
+    monkeypatch.setattr(pairs, "study", lambda: ([], 2, []))
+    monkeypatch.setattr(pairs, "report", fake_report)
+    assert pairs.main([]) == 1
+    assert f"{pairs.LAYOUT} changed during the study" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
+def write_spacing_table(root, layout_bytes=b"a layout", table_digest=None, levels=LEVELS, leave_out=()):
+    """build/gds/dimpl_latdice_1.gds and its table under root, written by dimpl.spacing's own
+    writer. Pair x0 x1 is 1.0 um apart and joined by MA, every other pair 2.0 um."""
+    gds = root / pairs.LAYOUT
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    gds.write_bytes(layout_bytes)
+    rows = []
+    for pair in itertools.combinations(pairs.NODES, 2):
+        for bit in pairs.STATES:
+            if (pair, bit) in leave_out:
+                continue
+            near = pair == ("x0", "x1")
+            rows.append(spacing.Row(pair, bit, tuple(levels[bit][n] for n in pair), (1, 1),
+                                    1.0 if near else 2.0, 0.5 if near else 1.5, "MA" if near else None))
+    measured = spacing.Measured(pairs.CELL, Path(pairs.LAYOUT), table_digest or spacing.sha256(gds),
+                                Path(pairs.NETLIST), 0.001, list(pairs.NODES), rows, [], [])
+    table = root / pairs.SPACING
+    table.parent.mkdir(parents=True, exist_ok=True)
+    table.write_text(spacing.table_text(measured, "python -m dimpl spacing"))
+
+
+def study_rows():
+    return [(pair, bit, [LEVELS[bit][n] for n in pair], 12.5)
+            for pair in itertools.combinations(pairs.NODES, 2) for bit in pairs.STATES]
+
+
+def test_spacing_table_of_the_current_layout_is_read(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_spacing_table(tmp_path)
+    found = pairs.read_spacing()
+    assert (found.command, found.digest) == ("python -m dimpl spacing",
+                                             hashlib.sha256(b"a layout").hexdigest())
+    assert found.rows[(("x0", "x1"), 1)] == pairs.Distance([0, 1], "1.000", "0.500", "MA")
+    assert found.rows[(("x2", "x3"), 0)] == pairs.Distance([1, 0], "2.000", "1.500", "none")
+
+
+def test_missing_spacing_table_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(pairs, "netlist_digest", lambda: "0123456789ab")
+    monkeypatch.setattr(pairs, "study", lambda: pytest.fail("the study ran"))
+    assert pairs.main([]) == 1
+    assert f"no spacing table at {pairs.SPACING}" in capsys.readouterr().err
+
+
+def test_spacing_table_of_another_layout_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(pairs, "netlist_digest", lambda: "0123456789ab")
+    write_spacing_table(tmp_path, table_digest=hashlib.sha256(b"another layout").hexdigest())
+    monkeypatch.setattr(pairs, "study", lambda: pytest.fail("the study ran"))
+    assert pairs.main([]) == 1
+    assert f"{pairs.SPACING} is of another layout" in capsys.readouterr().err
+
+
+def test_spacing_table_without_the_layout_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_spacing_table(tmp_path)
+    (tmp_path / pairs.LAYOUT).unlink()
+    with pytest.raises(strike.StrikeError, match=f"no layout at {pairs.LAYOUT}"):
+        pairs.read_spacing()
+
+
+def test_spacing_table_without_a_pair_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_spacing_table(tmp_path, leave_out=[(("x1", "x3"), 0)])
+    with pytest.raises(strike.StrikeError, match="lacks the pairs x1 x3 at 0"):
+        pairs.read_spacing()
+
+
+def test_distances_stand_beside_the_critical_charges(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_spacing_table(tmp_path)
+    monkeypatch.setattr(pairs, "ngspice_version", lambda: "45")
+    checks = [SimpleNamespace(error_pct=0.01, wrong_sense=0)]
+    text = pairs.report(study_rows(), 3, checks, "0123456789ab", pairs.read_spacing())
+    assert "| x0 x1 | 1 | 0 1 | 12.5 | 1.000 | 0.500 | MA |" in text
+    assert "| x1 x3 | 0 | 0 0 | 12.5 | 2.000 | 1.500 | none |" in text
+    digest = hashlib.sha256(b"a layout").hexdigest()[:12]
+    assert (f"Distances: `python -m dimpl spacing`, table {pairs.SPACING}, layout {pairs.LAYOUT} "
+            f"(sha256 {digest}).") in text
+
+
+def test_spacing_levels_unlike_the_strike_bench_fail(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    swapped = {bit: {node: 1 - level for node, level in row.items()} for bit, row in LEVELS.items()}
+    write_spacing_table(tmp_path, levels=swapped)
+    with pytest.raises(strike.StrikeError, match="gives x0 x1 the levels 0 1 at stored bit 0, "
+                                                 "the strike bench 1 0"):
+        pairs.distances(study_rows(), pairs.read_spacing())
+
+
+def test_committed_report_is_made_from_the_current_layout():
+    """A change of the built layout without a rerun of `python -m dimpl spacing` and the study
+    fails. The layout is build/gds/dimpl_latdice_1.gds, which `make gds` writes."""
+    found = re.search(r"table (\S+), layout (\S+) \(sha256 ([0-9a-f]{12})\)", REPORT.read_text())
+    assert found, f"{REPORT} names no layout digest"
+    layout = ROOT / pairs.LAYOUT
+    assert layout.is_file(), f"no {pairs.LAYOUT}: `make gds` builds it"
+    digest = hashlib.sha256(layout.read_bytes()).hexdigest()[:12]
+    assert found.groups() == (pairs.SPACING, pairs.LAYOUT, digest)
 
 
 def test_committed_report_is_made_from_the_current_schematic():

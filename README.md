@@ -22,6 +22,7 @@ make test     # the tests, the own checks and the block's clock test, then signo
 | gds | build/gds/CELL.gds, drawn by dimpl's PCells |
 | lef | build/views/lef/CELL.lef |
 | checks | nothing: the row template and total-dose width checks |
+| spacing | build/spacing/CELL.md, the distances between the sensitive drains of each pair of storage nodes |
 | extract | build/extracted/CELL.spice, by `signoff extract` |
 | lib | build/views/lib/dimpl_typ_1p20V_25C.lib and dimpl_slow_1p08V_125C.lib, by `python -m dimpl char` |
 | verilog | build/views/verilog/CELL.v, from the typical Liberty |
