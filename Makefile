@@ -17,8 +17,9 @@ BLOCK = build/block/results/ihp-sg13g2/dimpl_chains/base
 
 all: gds lef checks spacing extract lib verilog block
 
+# CELLS names the cells to build; by default every cell of the configuration
 gds:
-	$(DIMPL) build
+	$(DIMPL) build $(CELLS)
 
 lef:
 	$(DIMPL) lef --out build/views/lef

@@ -160,8 +160,10 @@ is the item of its report that judges the finding.
      - high
      - 100 CPU seconds per cell and corner, 30 s per cell build, and each fault builds only
        its cell.
-     - Open. dimpl_latdice_1 builds in about 2.5 minutes and each fault rebuilds the library
-       (brief:layout:build_seconds).
+     - ``make gds`` prints each cell's build seconds: dimpl_latdice_1 builds in 4.9 CPU s with
+       the compact generator. The faults narrow_nmos, nwell_edge and near_pair build with
+       ``make gds CELLS=dimpl_latdice_1`` (signoff run, check faults). Characterisation is
+       under B1.
    * - R3
      - s0a and s1a of DMR_SL always hold the same value about 1.02 um apart, and the pair was
        never struck or measured.
@@ -176,7 +178,9 @@ is the item of its report that judges the finding.
        generator replaced it.
      - medium
      - near_pair comes with the compact generator.
-     - Not built yet (brief:fault:near_pair).
+     - signoff run, check faults: near_pair, tests/faults/near_pair.patch, exchanges two columns
+       of the compact generator's order so that x0's and x2's p+ drains stand 0.565 um apart,
+       and the row pair_spacing fails.
    * - C1
      - One clock driver feeding both transmission gates: one hit on gn or gp opens both,
        writes x0 and x2 together, and the latch flips.
@@ -248,8 +252,9 @@ For case C4, the study "dimpl_latdice_1: two-node strikes on the schematic"
 (``python3 benches/pairs.py``, 110 ngspice-45 runs at typ) finds that all six x-node pairs
 upset within 1000 fC, at 10.7 to 54.4 fC over both stored bits. The least charge per pair
 runs from 10.7 fC (x2 x3) to 21.7 fC (x0 x2), and x0 x2 and x1 x3 upset in both stored bits.
-In the present layout the closest pair is x2 x3 with a stored 1, whose sensitive drains are
-2.515 um apart centre to centre, and it is also the pair with the least critical charge.
+In the present layout the closest pair is x0 x2 with a stored 1, both nodes at 0, whose p+ drains are 1.560 um
+apart centre to centre (critical charge 31.0 fC). The pair with the least critical charge, x2 x3
+with a stored 1 (10.7 fC), stands 3.598 um apart.
 
 Known misses of the tests
 -------------------------

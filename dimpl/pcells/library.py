@@ -29,9 +29,9 @@ def draw(family, cell, parameters):
     """Draw a family's variant into cell (the PCell and `dimpl build` both call this)."""
     if family != "Latch":
         raise ValueError(f"no family {family}")
-    slices, pins = cells.latch(parameters.get("storage", "DICE"))
+    design = cells.latch(parameters.get("storage", "DICE"))
     pin_size = (prim.nm(template.pin_min_width_um()), prim.nm(template.pin_min_height_um()))
-    cells.draw(cell, slices, pins, pin_size)
+    return cells.build(cell, design, pin_size)
 
 
 def register():

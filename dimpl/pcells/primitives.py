@@ -1,4 +1,4 @@
-"""Primitives drawn with klayout.db on kit layers, in nm: rectangles, contacts, vias, the row frame.
+"""Primitives drawn with klayout.db on kit layers, in nm: rectangles, labels, the row frame.
 
 Every shape goes through `rect`, which takes the kit's layer name (Activ.drawing, ...).
 """
@@ -6,7 +6,6 @@ import klayout.db as db
 
 from dimpl import tech
 from dimpl import template as row
-from dimpl.pcells import rules as r
 
 
 def nm(um):
@@ -24,35 +23,6 @@ def label(cell, text, x, y):
     cell.shapes(tech.make(cell.layout(), "Metal1.text")).insert(db.Text(text, db.Trans(db.Point(x, y))))
 
 
-def contact(cell, x, y):
-    """A Cont centred at (x, y); the caller draws the Activ or GatPoly and Metal1 around it."""
-    h = r.CNT // 2
-    return rect(cell, "Cont.drawing", x - h, y - h, x + h, y + h)
-
-
-def poly_contact(cell, x, y):
-    """Cont on a square GatPoly pad (Cnt.d), for a gate; Metal1 is the caller's track."""
-    h = r.POLY_PAD // 2
-    rect(cell, "GatPoly.drawing", x - h, y - h, x + h, y + h)
-    contact(cell, x, y)
-
-
-def via1(cell, x, y, m1_vertical=True, m2=True):
-    """Via1 at (x, y) with its Metal1 landing (V1.c sides, V1.c1 ends) and, if m2, Metal2 (M2.c, M2.c1).
-
-    The landing's long side follows m1_vertical; the Metal2 piece is vertical (Metal2's direction)."""
-    h = r.V1 // 2
-    rect(cell, "Via1.drawing", x - h, y - h, x + h, y + h)
-    side, end = h + r.M1_ENC_V1, h + r.M1_ENDCAP_V1
-    if m1_vertical:
-        rect(cell, "Metal1.drawing", x - side, y - end, x + side, y + end)
-    else:
-        rect(cell, "Metal1.drawing", x - end, y - side, x + end, y + side)
-    if m2:
-        m2_side, m2_end = h + r.M2_ENC_V1, h + r.M2_ENDCAP_V1
-        rect(cell, "Metal2.drawing", x - m2_side, y - m2_end, x + m2_side, y + m2_end)
-
-
 def frame(cell, width_nm):
     """The row of dimpl/template.toml: boundary, rails with pins and labels, ties, NWell, pSD."""
     t = row.load()
@@ -63,12 +33,13 @@ def frame(cell, width_nm):
         rect(cell, t["rails"]["layer"], 0, y0, width_nm, y1)
         rect(cell, "Metal1.pin", 0, y0, width_nm, y1)
         label(cell, name, width_nm // 2, (y0 + y1) // 2)
-    sites = range(nm(t["site"]["width_um"]) // 2, width_nm, nm(t["site"]["width_um"]))
     for tie, implant in (("substrate_tie", True), ("well_tie", False)):
         y0, y1 = (nm(v) for v in t[tie]["activ_y_um"])
         rect(cell, "Activ.drawing", 0, y0, width_nm, y1)
-        for x in sites:
-            contact(cell, x, (y0 + y1) // 2)
+        # one Cont on each site centre, half a pitch from the cell side
+        pitch, h, middle = nm(t[tie]["cont_pitch_um"]), nm(t[tie]["cont_um"]) // 2, (y0 + y1) // 2
+        for x in range(pitch // 2, width_nm, pitch):
+            rect(cell, "Cont.drawing", x - h, middle - h, x + h, middle + h)
         if implant:
             over = nm(t[tie]["psd_x_overhang_um"])
             py0, py1 = (nm(v) for v in t[tie]["psd_y_um"])

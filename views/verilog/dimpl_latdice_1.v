@@ -28,11 +28,11 @@ module dimpl_latdice_1 (Q, D, GATE);
   buf (Q, stored);
 
   specify
-    (D => Q) = (0.162366, 0.211067);
-    (posedge GATE => (Q +: D)) = (0.228031, 0.237491);
-    $setuphold (negedge GATE, posedge D, 0.0797852, -0.0268906, notifier, , , delayed_GATE, delayed_D);
-    $setuphold (negedge GATE, negedge D, 0.2, -0.118254, notifier, , , delayed_GATE, delayed_D);
-    $width (posedge GATE, 0.212944, 0, notifier);
+    (D => Q) = (0.133011, 0.169878);
+    (posedge GATE => (Q +: D)) = (0.17546, 0.183365);
+    $setuphold (negedge GATE, posedge D, 0.0845938, -0.0316992, notifier, , , delayed_GATE, delayed_D);
+    $setuphold (negedge GATE, negedge D, 0.123063, -0.0653594, notifier, , , delayed_GATE, delayed_D);
+    $width (posedge GATE, 0.135038, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

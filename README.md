@@ -69,7 +69,7 @@ The last line that `signoff run` prints is the verdict:
 
 | cell | what it is | state |
 |---|---|---|
-| dimpl_latdice_1 | D latch, DICE storage | drawn, characterised at typ and slow, and routed in the block: signoff's drc, lvs, pex, lef, original, abutment, logic, liberty, arcs and routed pass. 26.40 x 3.78 um, 99.79 um2 (figure dimpl_latdice_1.area_um2 of `signoff run signoff/dimpl.toml`), 3.24 times sg13g2_dlhq_1 (30.84 um2 in the kit's Liberty), over the area goal of 1.8 |
+| dimpl_latdice_1 | D latch, DICE storage | drawn by the compact generator, characterised at typ and slow, and routed in the block: every check of `signoff run signoff/dimpl.toml` passes. 12.00 x 3.78 um, 45.36 um2 (figure dimpl_latdice_1.area_um2), 1.47 times sg13g2_dlhq_1 (30.84 um2 in the kit's Liberty) |
 | dimpl_lattdice_1 | D latch, TDICE storage | planned |
 | dimpl_dfdice_1 | D flip-flop, DICE master and slave | planned |
 | dimpl_dftdice_1 | D flip-flop, F-DICE | planned |
