@@ -3,11 +3,19 @@
 # build/sim/RUN/ (nothing under benches/ or cells/ is written).
 #
 # usage, from the project root:
-#   sh benches/sim.sh [--extracted] DECK CORNER [DEVICE=W_UM ...]
-#     --extracted  simulate build/extracted/dimpl_latdice_1.spice (signoff extract: layout
-#                  devices and wiring capacitance) instead of the CDL; RUN ends in _ext;
-#                  no width overrides (its devices are X0, X1, ...)
-#     DECK         a deck in benches/, without .sp: latdice_write, latdice_wmargin
+#   sh benches/sim.sh [--cell NAME] [--schematic FILE] [--extracted] [--out DIR]
+#                     DECK CORNER [DEVICE=W_UM ...]
+#     --cell NAME  the cell to simulate, cells/NAME/NAME.cdl (default dimpl_latdice_1); the
+#                  deck must include NAME.sp (latdice_* decks: dimpl_latdice_1, lattdice_*
+#                  decks: dimpl_lattdice_1)
+#     --schematic FILE  simulate FILE, a CDL that defines NAME, instead of the cell's CDL (the
+#                  study variants in cells/NAME/study/); RUN gets _FILE's name without .cdl
+#     --extracted  simulate build/extracted/NAME.spice (signoff extract: layout devices and
+#                  wiring capacitance) instead of the CDL; RUN ends in _ext; no width
+#                  overrides (its devices are X0, X1, ...)
+#     --out DIR    make the run folder in DIR instead of build/sim
+#     DECK         a deck in benches/, without .sp: latdice_write, latdice_wmargin,
+#                  lattdice_write, lattdice_wmargin, lattdice_hold
 #     CORNER       typ  mos_tt 1.20 V  25 C   (Liberty corner)
 #                  slow mos_ss 1.08 V 125 C   (Liberty corner)
 #                  sf   mos_sf 1.08 V 125 C   (write-ratio check: slow NMOS, fast PMOS)
@@ -15,23 +23,37 @@
 #     DEVICE=W_UM[:NG]  total width (and optionally finger count) of one device of the CDL,
 #                  by its name there (MTN1=0.30, MNI0=0.50, MNI0=1.00:2), in the run's copy
 #                  of the cell; the CDL itself is never changed
-#   RUN = DECK_CORNER, then _device_wW[_ngN] for each override
-#   (e.g. latdice_wmargin_slow_mtn1_w0p30, latdice_wmargin_sfc_mni0_w0p50_mni1_w0p50)
+#   RUN = DECK_CORNER, then _ext or the schematic's name, then _device_wW[_ngN] for each
+#   override (e.g. latdice_wmargin_slow_mtn1_w0p30, lattdice_hold_typ_probe)
 #
 # The folder gets: the kit's .spiceinit (it loads the PSP OSDI models; it needs PDK_ROOT and
 # PDK), run.inc (corner library, vdd, temperature), a copy of the deck, and the cell's CDL
 # with every device called as a subcircuit (X): the kit defines sg13_lv_nmos and
 # sg13_lv_pmos as subcircuits, which ngspice reaches only through X (the kit's own stdcell
 # SPICE does the same; its CDL keeps M for LVS). The extracted netlist already calls X.
+# Every deck prints a line fails = N; a run whose log has none stops with exit 1.
 set -eu
 
-netlist=
-suffix=
-if [ "${1:-}" = --extracted ]; then
-  netlist=build/extracted/dimpl_latdice_1.spice
-  suffix=_ext
-  shift
-fi
+cell=dimpl_latdice_1
+schematic=
+extracted=
+out=build/sim
+while :; do
+  case ${1:-} in
+    --cell|--schematic|--out)
+      [ $# -ge 2 ] || { echo "$1 needs a value" >&2; exit 2; }
+      case $1 in
+        --cell) cell=$2 ;;
+        --schematic) schematic=$2 ;;
+        --out) out=$2 ;;
+      esac
+      shift 2 ;;
+    --extracted) extracted=1; shift ;;
+    --*) echo "unknown option $1" >&2; exit 2 ;;
+    *) break ;;
+  esac
+done
+[ $# -ge 2 ] || { echo "usage: sh benches/sim.sh [options] DECK CORNER [DEVICE=W_UM ...]" >&2; exit 2; }
 deck=$1
 corner=$2
 shift 2
@@ -49,20 +71,35 @@ case $corner in
   *) echo "corner must be typ, slow, sf or sfc, not '$corner'" >&2; exit 2 ;;
 esac
 
-cell=dimpl_latdice_1
-cdl=cells/$cell/$cell.cdl
+echo "$cell" | grep -Eq '^[a-z][a-z0-9_]*$' || { echo "cell name '$cell' is not a cell name" >&2; exit 2; }
+cdl=${schematic:-cells/$cell/$cell.cdl}
 [ -f "benches/$deck.sp" ] || { echo "no deck benches/$deck.sp" >&2; exit 2; }
 [ -f "$cdl" ] || { echo "no schematic $cdl (run from the project root)" >&2; exit 2; }
-if [ -n "$netlist" ]; then
+grep -Eiq "^\.subckt $cell( |\$)" "$cdl" || { echo "$cdl does not define $cell" >&2; exit 2; }
+grep -Eq "^\.include $cell\.sp *\$" "benches/$deck.sp" ||
+  { echo "deck benches/$deck.sp does not simulate $cell (it has no .include $cell.sp)" >&2; exit 2; }
+netlist=
+suffix=
+if [ -n "$extracted" ]; then
+  [ -z "$schematic" ] || { echo "--extracted and --schematic exclude each other" >&2; exit 2; }
+  netlist=build/extracted/$cell.spice
+  suffix=_ext
   [ -f "$netlist" ] || { echo "no $netlist: run signoff extract signoff/dimpl.toml $cell" >&2; exit 2; }
   [ $# = 0 ] || { echo "no width overrides with --extracted" >&2; exit 2; }
 fi
+if [ -n "$schematic" ]; then
+  suffix=_$(basename "$schematic" .cdl)
+fi
+
+for o in "$@"; do
+  echo "$o" | grep -Eq '^[A-Za-z][A-Za-z0-9]*=[0-9.]+(:[0-9]+)?$' || { echo "width override '$o' is not DEVICE=W_UM[:NG]" >&2; exit 2; }
+done
 
 run=${deck}_${corner}${suffix}
 for o in "$@"; do
   run=${run}_$(echo "${o%%=*}" | tr 'A-Z' 'a-z')_w$(echo "${o#*=}" | sed -e 's/:/_ng/' | tr . p)
 done
-dir=build/sim/$run
+dir=$out/$run
 rm -rf "$dir"
 mkdir -p "$dir"
 
@@ -95,3 +132,4 @@ cd "$dir"
 echo "run = $run  corner = $corner ($lib, $vdd V, $temp_c C)${1:+  widths: $*}"
 ngspice -b "$deck.sp" > "$deck.log" 2>&1 || { tail -20 "$deck.log"; exit 1; }
 grep -E '^[a-z0-9_]+ = ' "$deck.log"
+grep -Eq '^fails = [0-9]+$' "$deck.log" || { echo "no fails line in $dir/$deck.log: the deck did not finish" >&2; exit 1; }

@@ -12,11 +12,11 @@ LIBRARY = "dimpl"
 
 
 class Latch(db.PCellDeclarationHelper):
-    """A D latch, transparent while GATE=1: storage "DICE" (the only one drawn so far)."""
+    """A D latch, transparent while GATE=1: storage "DICE" or "TDICE"."""
 
     def __init__(self):
         super().__init__()
-        self.param("storage", self.TypeString, "Storage", default="DICE", choices=[["DICE", "DICE"]])
+        self.param("storage", self.TypeString, "Storage", default="DICE", choices=[[name, name] for name in cells.STORAGES])
 
     def display_text_impl(self):
         return f"Latch({self.storage})"

@@ -65,7 +65,7 @@ FIXED_RULES = {
 # A step along y is STEP_Y long and priced in proportion.
 COST = {("GatPoly", 1): 2.0, ("GatPoly", 2): 2.0, ("Metal1", 1): 1.0, ("Metal1", 2): 1.0,
         ("Metal2", 1): 12.0, ("Metal2", 2): 3.0, "contact": 4.0, "via": 12.0, "bend": 1.0}
-ROUNDS = 40                # negotiation rounds before giving up (a count)
+ROUNDS = 80                # negotiation rounds before giving up (a count)
 PRESENT = (0.5, 1.2)       # price of crowding another net: first round, growth per round
 HISTORY = 2.0              # history added where an item crowded another net, each round
 NEAR = 260                 # reach around a place that the finish cannot tidy
@@ -175,12 +175,27 @@ class Grid:
             blocked = (total[None, :, :] - own) > 0
             out[kind] = blocked
         # GatPoly squares on a net's own gate line add nothing to it, so they stay open
+        h = r.GAT_W // 2
         for box, net in by_layer.get("GatPoly", []):
             if net not in self.index:
                 continue
-            inside = (X - r.GAT_W // 2 >= box[0]) & (X + r.GAT_W // 2 <= box[2]) & \
-                     (Y - r.GAT_W // 2 >= box[1]) & (Y + r.GAT_W // 2 <= box[3])
+            inside = (X - h >= box[0]) & (X + h <= box[2]) & (Y - h >= box[1]) & (Y + h <= box[3])
             out["poly"][self.index[net]] &= ~inside
+            # A square across the line's end only lengthens the line, so only the part
+            # beyond the end is judged. Judged whole, the square would be too near the
+            # gate's own Activ, and a line that ends between two grid rows could not be left.
+            columns = np.nonzero((X[:, 0] - h >= box[0]) & (X[:, 0] + h <= box[2]))[0]
+            rows = np.nonzero((Y[0] - h < box[3]) & (Y[0] + h > box[3]))[0]
+            rows_below = np.nonzero((Y[0] + h > box[1]) & (Y[0] - h < box[1]))[0]
+            for i in columns:
+                x = self.xs[i]
+                for j, beyond in [(j, (x - h, box[3], x + h, self.ys[j] + h)) for j in rows] + \
+                                 [(j, (x - h, self.ys[j] - h, x + h, box[1])) for j in rows_below]:
+                    clear = all(gap(beyond, other) >= r.GAT_TO_ACT for other, _ in by_layer.get("Activ", [])) and \
+                        all(gap(beyond, other) >= r.GAT_SPACE for other, owner in by_layer.get("GatPoly", [])
+                            if owner != net)
+                    if clear:
+                        out["poly"][self.index[net]][i, j] = False
         return out
 
     def points_in(self, box):
@@ -209,11 +224,12 @@ class Grid:
 class Router:
     """Routes each net's terminals together, nearest first, on a Grid."""
 
-    def __init__(self, grid, nets, check=None):
+    def __init__(self, grid, nets, check=None, prices=None):
         self.grid = grid
         self.nets = nets
         self.check = check
         self.present = 0.5
+        self.prices = {**COST, **(prices or {})}
 
     def costs(self, name):
         """Flat per-kind price factors for one net, as in PathFinder: (1 + history) times
@@ -232,7 +248,7 @@ class Router:
             out[kind] = cost
         # each place's cheapest gate contact and Via1: its price and its kinds
         cuts = []
-        for options, base in ((CONTACTS, COST["contact"]), (VIAS, COST["via"])):
+        for options, base in ((CONTACTS, self.prices["contact"]), (VIAS, self.prices["via"])):
             prices = np.stack([np.maximum.reduce([out[kind] for kind in parts]) for parts in options])
             best = prices.argmin(axis=0).ravel().tolist()
             cuts.append(((base * prices.min(axis=0)).ravel().tolist(), [options[b] for b in best]))
@@ -241,7 +257,7 @@ class Router:
 
     def search(self, sources, targets, cost):
         """Cheapest path (A*) from any source state to any target state. A bend costs
-        COST["bend"], judged on the direction of the cheapest path found to each state (a
+        the bend price, judged on the direction of the cheapest path found to each state (a
         state is not split by direction), so that straight runs win ties.
         Returns ([(move, state)], end) or None."""
         g = self.grid
@@ -251,12 +267,13 @@ class Router:
         ti1 = max((s % size) // ny for s in targets)
         tj0 = min(s % ny for s in targets)
         tj1 = max(s % ny for s in targets)
-        hx = min(COST[(layer, 1)] for layer in LAYERS)
-        hy = min(COST[(layer, 2)] for layer in LAYERS) * STEP_Y / STEP
+        price = self.prices
+        hx = min(price[(layer, 1)] for layer in LAYERS)
+        hy = min(price[(layer, 2)] for layer in LAYERS) * STEP_Y / STEP
         wire = [prices[WIRE[layer]] for layer in LAYERS]
         kinds = [WIRE[layer] for layer in LAYERS]
-        step = [(0.0, COST[(layer, 1)], COST[(layer, 2)] * STEP_Y / STEP) for layer in LAYERS]
-        bend = COST["bend"]
+        step = [(0.0, price[(layer, 1)], price[(layer, 2)] * STEP_Y / STEP) for layer in LAYERS]
+        bend = price["bend"]
         top = len(LAYERS) - 1
         inf = math.inf
         push, pop = heapq.heappush, heapq.heappop
@@ -407,11 +424,11 @@ def span(grid, net):
     return max(points) - min(points)
 
 
-def route(width, y_range, fixed, terminals, check=None):
+def route(width, y_range, fixed, terminals, check=None, prices=None):
     """Route every net. fixed: [(layer, rect, net)]; terminals: {net: [(layer, rect)]}, each
     rect one terminal (a strap, a pin, a gate line). check, if given, judges a result that no
-    longer crowds: None, or (net, layer, rect) of a place that must change. Returns
-    ({net: [(layer, rect)]}, rounds)."""
+    longer crowds: None, or (net, layer, rect) of a place that must change. prices, if given,
+    replaces entries of COST for this cell. Returns ({net: [(layer, rect)]}, rounds)."""
     names = sorted(terminals)
     grid = Grid(width, y_range, fixed, names)
     nets = []
@@ -426,7 +443,7 @@ def route(width, y_range, fixed, terminals, check=None):
                 raise RouteError(f"{name}: a {layer} terminal at {box} has no open grid point")
             states.append(open_points)
         nets.append(Net(name, states, terminals[name]))
-    router = Router(grid, nets, check)
+    router = Router(grid, nets, check, prices)
     try:
         rounds = router.run()
     except RouteError as error:
