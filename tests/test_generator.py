@@ -8,7 +8,7 @@ import pytest
 
 from dimpl import build, spacing
 from dimpl import template as row
-from dimpl.pcells import cells, finish, place, route
+from dimpl.pcells import cells, finish, library, place, route
 from dimpl.pcells import rules as r
 from dimpl.pcells.place import Column, Device
 
@@ -263,6 +263,84 @@ def test_kernel_keeps_m1_space_and_no_more():
     assert (columns - 1, 0) in offsets and (columns, 0) not in offsets
 
 
+# A 0.50 um NMOS gate line of net g on the grid column at x 1040, Gat.c above its Activ. The
+# first grid row across its end lies at y 1105. Its square runs from y 1040 to 1170, 60 nm
+# from the Activ, so only the 10 nm beyond the line's end are judged.
+LINE_X = 1040
+LINE_ACTIV = (LINE_X - 410, 480, LINE_X + 410, 980)
+LINE = (LINE_X - r.L // 2, 480 - r.GAT_EXT, LINE_X + r.L // 2, 980 + r.GAT_EXT)
+ACROSS_END = 1105
+
+
+def flip(box, mirrored):
+    """The box turned upside down within the routing rows, which maps grid rows onto rows."""
+    if not mirrored:
+        return box
+    low, high = cells.route_rows()
+    return (box[0], low + high - box[3], box[2], low + high - box[1])
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+@pytest.mark.parametrize("layer, space", [("Activ", r.GAT_TO_ACT), ("GatPoly", r.GAT_SPACE)])
+@pytest.mark.parametrize("inside, opened", [(0, True), (5, False)])
+def test_a_square_across_a_gate_line_end_keeps_its_space_beyond_the_end(mirrored, layer, space, inside, opened):
+    beyond_top = ACROSS_END + r.GAT_W // 2
+    other = (LINE_X - 205, beyond_top + space - inside, LINE_X + 205, beyond_top + space - inside + 300)
+    fixed = [("Activ", flip(LINE_ACTIV, mirrored), None), ("GatPoly", flip(LINE, mirrored), "g"),
+             (layer, flip(other, mirrored), None if layer == "Activ" else "h")]
+    grid = route.Grid(2880, cells.route_rows(), fixed, ["g"])
+    row = flip((0, ACROSS_END, 0, ACROSS_END), mirrored)[1]
+    point = (grid.xs.index(LINE_X), grid.ys.index(row))
+    assert grid.blocked["poly"][grid.index["g"]][point] == (not opened)
+
+
+def test_a_short_nmos_only_gate_line_is_left_across_its_end():
+    # the only way off the line is the square across its end, too near the Activ as a whole
+    placed = place.place([Column(None, nmos("MN", "y", "a", "VSS", 500))])
+    (line,) = placed.gates["a"]
+    pin = (610, 1870, 610 + PIN[0], 1870 + PIN[1])
+    rails = [("Metal1", place.rail_box(name, placed.width), name) for name in place.RAILS]
+    fixed = placed.shapes + [("Metal1", pin, "a")] + rails
+    laid, _ = route.route(placed.width, cells.route_rows(), fixed, {"a": [("GatPoly", line), ("Metal1", pin)]})
+    poly = [box for layer, box in laid["a"] if layer == "GatPoly"]
+    assert any(box[1] < line[3] < box[3] for box in poly)
+
+    # only the line itself may come closer than Gat.d to the gate's Activ
+    beyond = db.Region([db.Box(*box) for box in poly]) - db.Region(db.Box(*line))
+    (activ,) = placed.activ
+    for piece in beyond.each():
+        box = piece.bbox()
+        assert route.gap((box.left, box.bottom, box.right, box.top), activ) >= r.GAT_TO_ACT
+
+
+# two Metal1 terminals of net n, one above the other across the routing rows
+RUN = [("Metal1", (900, 600, 1060, 760), "n"), ("Metal1", (900, 3000, 1060, 3160), "n")]
+
+
+@pytest.mark.parametrize("prices, layers", [
+    (None, {"Metal1"}),
+    ({("Metal1", 2): 20.0, ("GatPoly", 2): 20.0}, {"Metal1", "Via1", "Metal2"}),
+])
+def test_route_prices_apply_to_the_cell_only(prices, layers):
+    before = dict(route.COST)
+    laid, _ = route.route(2880, cells.route_rows(), RUN, {"n": [(layer, box) for layer, box, _ in RUN]}, prices=prices)
+    assert {layer for layer, _ in laid["n"]} == layers
+    assert route.COST == before
+
+
+@pytest.mark.parametrize("prices", [
+    {("GatPoly", 1): 1.0, ("Metal2", 1): 20.0},
+    {("Metal2", 1): 4.0, ("GatPoly", 1): 6.0},
+])
+def test_router_prices_override_only_the_keys_given(prices):
+    before = dict(route.COST)
+    router = route.Router(route.Grid(1440, cells.route_rows(), [], []), [], prices=prices)
+    assert set(router.prices) == set(route.COST)
+    for key, value in route.COST.items():
+        assert router.prices[key] == prices.get(key, value), key
+    assert route.COST == before
+
+
 def finish_case(items, others=()):
     """Metal1 of net n (routed) and of other nets m0, m1, ... (fixed), each a rect in nm."""
     routed = {"n": [("Metal1", box) for box in items]}
@@ -311,10 +389,10 @@ def test_a_piece_boxed_in_fails():
         finish.tidy(*finish_case([PIECE], SIDES + blockers), 4800)
 
 
-def cdl_devices():
-    """{name: (drain, gate, source, width nm, model)} of the latch's CDL."""
+def cdl_devices(cell):
+    """{name: (drain, gate, source, width nm, model)} of a latch's CDL."""
     found = {}
-    for line in (ROOT / "cells" / LATCH / f"{LATCH}.cdl").read_text().splitlines():
+    for line in (ROOT / "cells" / cell / f"{cell}.cdl").read_text().splitlines():
         words = line.split()
         if words and words[0].startswith("M") and len(words) > 5:
             width = re.search(r"\bw=([0-9.]+)u", line)
@@ -322,19 +400,31 @@ def cdl_devices():
     return found
 
 
-def test_latch_source_places_every_schematic_device_once_at_its_size():
+@pytest.mark.parametrize("cell, storage", [(LATCH, "DICE"), ("dimpl_lattdice_1", "TDICE")])
+def test_latch_source_places_every_schematic_device_once_at_its_size(cell, storage):
     devices = {}
-    for column in cells.latch("DICE").columns:
+    for column in cells.latch(storage).columns:
         for side, device in (("pmos", column.p), ("nmos", column.n)):
             if device is not None:
                 assert device.name not in devices
                 devices[device.name] = (side, device)
-    schematic = cdl_devices()
+    schematic = cdl_devices(cell)
     assert set(devices) == set(schematic)
     for name, (side, device) in devices.items():
         drain, gate, source, width, model = schematic[name]
         assert model == f"sg13_lv_{side}", name
         assert (device.gate, {device.drain, device.source}, device.w_nm) == (gate, {drain, source}, width), name
+
+
+def test_an_unknown_latch_storage_fails():
+    with pytest.raises(ValueError, match="latch storage 'TMR' is none of DICE, TDICE"):
+        cells.latch("TMR")
+
+
+def test_latch_pcell_offers_every_storage():
+    (storage,) = [p for p in library.Latch().get_parameters() if p.name == "storage"]
+    assert tuple(storage.choice_values()) == cells.STORAGES
+    assert storage.default in cells.STORAGES
 
 
 def test_reference_of_the_latch_is_read():
