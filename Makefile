@@ -8,7 +8,7 @@ PYTHON ?= build/venv/bin/python
 DIMPL = PYTHONPATH=. $(PYTHON) -m dimpl
 CONFIG = signoff/dimpl.toml
 # extracted for the characteriser and the strike benches: the DICE latch and its kit reference
-EXTRACT_CELLS = dimpl_latdice_1 sg13g2_dlhq_1
+EXTRACT_CELLS = dimpl_latdice_1 dimpl_lattdice_1 sg13g2_dlhq_1
 BLOCK = build/block/results/ihp-sg13g2/dimpl_chains/base
 
 .PHONY: all gds lef checks spacing extract lib verilog block views test clean

@@ -34,6 +34,8 @@ class Chain:
 CHAINS = (
     Chain("latdice", "dimpl_latdice_1", data="D", clock="GATE", output="Q",
           phases=("PHI1", "PHI2")),
+    Chain("lattdice", "dimpl_lattdice_1", data="D", clock="GATE", output="Q",
+          phases=("PHI3", "PHI4")),
 )
 
 

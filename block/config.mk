@@ -10,11 +10,13 @@ export SDC_FILE = $(DIMPL_ROOT)/block/constraint.sdc
 
 # dimpl's views as just built; DIMPL_LIB may name another Liberty of the same cells
 export DIMPL_LIB ?= $(DIMPL_ROOT)/build/views/lib/dimpl_typ_1p20V_25C.lib
-export ADDITIONAL_LEFS = $(DIMPL_ROOT)/build/views/lef/dimpl_latdice_1.lef
+export ADDITIONAL_LEFS = $(DIMPL_ROOT)/build/views/lef/dimpl_latdice_1.lef \
+  $(DIMPL_ROOT)/build/views/lef/dimpl_lattdice_1.lef
 export ADDITIONAL_LIBS = $(DIMPL_LIB)
 # The platform reads ADDITIONAL_TYP_LIBS into LIB_FILES and ignores ADDITIONAL_LIBS there.
 export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
-export ADDITIONAL_GDS = $(DIMPL_ROOT)/build/gds/dimpl_latdice_1.gds
+export ADDITIONAL_GDS = $(DIMPL_ROOT)/build/gds/dimpl_latdice_1.gds \
+  $(DIMPL_ROOT)/build/gds/dimpl_lattdice_1.gds
 
 # The platform's power ring needs a core of at least 100 um, 20 um inside the die.
 export DIE_AREA = 0 0 140 140

@@ -7,10 +7,10 @@ set clk_period 20.0
 set phase_high 9.0
 set phase_gap 1.0
 
-create_clock -name phi1 -period $clk_period -waveform [list 0 $phase_high] [get_ports PHI1]
+create_clock -name phi1 -period $clk_period -waveform [list 0 $phase_high] [get_ports {PHI1 PHI3}]
 create_clock -name phi2 -period $clk_period \
   -waveform [list [expr {$phase_high + $phase_gap}] [expr {2 * $phase_high + $phase_gap}]] \
-  [get_ports PHI2]
+  [get_ports {PHI2 PHI4}]
 
 # chain ports as if a phase 2 latch drove the input and a phase 1 latch took the output
 set io_delay [expr {0.2 * $clk_period}]

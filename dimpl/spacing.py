@@ -410,12 +410,23 @@ def table_text(measured, command):
     return "\n".join(lines) + "\n"
 
 
-def run(config, out, cells, netlist, command):
+def netlist_of(netlists, cell):
+    """The first of the netlists that defines the cell's subcircuit."""
+    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}(\s|$)", re.IGNORECASE | re.MULTILINE)
+    for path in netlists:
+        if not Path(path).is_file():
+            raise SpacingError(f"no extracted netlist at {path}")
+        if pattern.search(Path(path).read_text(errors="replace")):
+            return path
+    raise SpacingError(f"none of the netlists {' '.join(map(str, netlists))} holds a subcircuit {cell}")
+
+
+def run(config, out, cells, netlists, command):
     results = []
     for cell in cells or project.cells(config):
         measured = measure(cell, project.layout_path(cell, config), project.schematic_path(cell, config))
-        if netlist is not None:
-            check_extracted(netlist, measured)
+        if netlists:
+            check_extracted(netlist_of(netlists, cell), measured)
         results.append(measured)
     for measured in results:
         path = Path(out) / f"{measured.cell}.md"
@@ -436,8 +447,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="dimpl spacing", description=__doc__.split("\n")[0])
     parser.add_argument("--config", default=str(project.CONFIG))
     parser.add_argument("--out", default="build/spacing")
-    parser.add_argument("--netlist", help="signoff's extracted netlist of the cells ($SIGNOFF_NETLIST), "
-                        "whose storage nodes must have the same devices around them")
+    parser.add_argument("--netlist", action="append",
+                        help="an extracted netlist ($SIGNOFF_NETLIST, build/extracted/CELL.spice); "
+                        "each cell's storage nodes must have the same devices around them in the "
+                        "first given netlist that defines the cell, and a cell that none defines fails")
     parser.add_argument("cells", nargs="*", help="default: every cell of the configuration")
     args = parser.parse_args(argv)
     try:

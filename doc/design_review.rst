@@ -5,6 +5,7 @@ This table holds every finding of the design review of the plan (round 1, ids O,
 and round 2, ids R) and the four cases of the plan's second review (ids C1 to C4). Each row
 gives the case that fails, its severity, the fix or the reason there is none, and the test or
 run that covers it. A finding whose part is not built yet names its row in signoff/pending.
+Ids T hold what building dimpl_lattdice_1 found.
 
 Severity is high where the finding lets a wrong cell, figure or view pass sign-off, medium
 where it breaks a budget or a later step, and low where it only delays a part. Round 2 and
@@ -196,9 +197,18 @@ is the item of its report that judges the finding.
      - A setup, hold or pulse-width search that looks only at Q can accept a margin at which
        an x or p node of an F-DICE cell has not settled.
      - medium
-     - Searches for F-DICE cells also require every x and p node within a stated tolerance of
-       its long-margin level after the closing edge.
-     - Not built yet (brief:criteria:fdice_settle).
+     - The latch characterisation holds every node that cells/CELL/CELL.toml lists in
+       settle_nodes within 10 % of VDD (SETTLE_TOLERANCE) of its long-margin level: a setup
+       or pulse trial against the long setup margin at the same time after the close, a hold
+       trial against the same D edge with a long hold margin, since a D edge in hold moves the
+       floating p nodes through their wiring however late it comes. dimpl_lattdice_1 lists
+       x0..x3 and p0..p3, dimpl_latdice_1 none, and its Liberty is unchanged. The flip-flop
+       characterisation is not built yet (brief:criteria:fdice_settle).
+     - test_char.py::test_settle_criterion_just_past_its_tolerance,
+       ::test_a_p_node_left_at_the_old_level_fails_setup_while_q_is_right,
+       ::test_hold_is_held_to_the_levels_that_a_late_d_edge_leaves,
+       ::test_a_long_hold_reference_that_loses_the_level_fails and
+       ::test_a_latch_without_settle_nodes_keeps_the_q_only_criteria.
    * - C3
      - One self-refresh mux feeding TG1 and TG2 from one slave node is a single node whose hit
        across the master's closing edge writes a wrong value into both copies.
@@ -215,6 +225,46 @@ is the item of its report that judges the finding.
        The pair study, doc/study/pairs_schematic.md, gives each pair's distances beside its
        critical charge. test_pairs.py::test_committed_report_is_made_from_the_current_schematic
        and ::test_committed_report_is_made_from_the_current_layout fail when either changes.
+   * - T1
+     - An NMOS-only gate line of a 0.50 um device (TDICE's block transistors and dummies) ends
+       between two routing-grid rows. A GatPoly square across its end was judged whole,
+       against the gate's own Activ, so the router could not leave the line.
+     - medium
+     - Only the part of such a square beyond the line's end is judged, against Gat.d and
+       Gat.b. The GDS of dimpl_latdice_1 built before and after the change is byte-equal.
+     - test_generator.py::test_a_square_across_a_gate_line_end_keeps_its_space_beyond_the_end
+       (just inside and just past each rule, at both ends of a line) and
+       ::test_a_short_nmos_only_gate_line_is_left_across_its_end.
+   * - T2
+     - The generator's router settles for dimpl_lattdice_1 at few column orders and a narrow
+       range of clock-driver widths. With driver a at the cell's left end it ends with
+       crossing wires with MPB1 at 1.08, 1.12, 1.16 or 1.20 um, with MPA1 = MPB1 at 1.10 um
+       (also under six other sets of router prices) or 1.20 um, and with stage 1 at
+       0.74/1.20 um and stage 2 at 0.64/1.00 um. Of five column orders tried at the present
+       widths, two routed (T4).
+     - medium
+     - None yet. TDICE routes with its own prices (PRICES in dimpl/pcells/cells.py), and its
+       clock drivers are as wide as the layout could take (T3).
+     - ``make gds`` fails when a cell does not route.
+   * - T3
+     - On the extracted netlist of the first drawn layout at slow, gp0 rose in 117 ps (10 to
+       90 %), over the 100 ps that benches/lattdice_write.sp allows an inner clock edge. On
+       the present layout each inner clock edge at slow is 26 to 39 ps slower on the
+       extracted netlist than on the schematic.
+     - medium
+     - MPA2 and MPB2 went from 0.64 to 0.80 um and MPB1 from 1.00 to 1.04 um. The slowest
+       extracted edge at slow is now gn0's rise, 97.7 ps.
+     - The run lattdice_write_slow_ext ("dimpl_lattdice_1: device sizes", section 3) prints
+       fails = 0.
+   * - T4
+     - A cell that routes can still be hard to reach in the block. With driver a between the
+       output inverter and TG1, dimpl_lattdice_1 routed inside, but the block's detailed
+       router took 2697 CPU s and left one Metal2 short between a D pin's wire and the cell's
+       own Metal2. A Metal2-free lane above or below the pins made the cell itself unroutable.
+     - medium
+     - That order is dropped. The present order's block takes the flow's usual time
+       (``make block``).
+     - signoff run, check routed, on the block that ``make block`` routes in CI.
 
 Figures
 -------
@@ -287,3 +337,12 @@ The others in this list are weaknesses found by reasoning, not by a failing case
    * - dimpl/verilog.py, the table point
      - The model's delays are the Liberty's at 18.6 ps and 1 fF, nearly unloaded.
      - The load index nearest four sg13g2_inv_1 inputs (11.5 fF) on the kit's grid is 1 fF.
+   * - tests/faults/
+     - No planted fault builds a wrong dimpl_lattdice_1.
+     - A fault in its column order or sizes makes the router fail before any check runs (T2),
+       so such a fault would be caught by the build and not by the check it is meant for.
+   * - dimpl_lattdice_1, Metal2
+     - Metal2 covers 20.3 % of the cell (``make gds``), 2.1 times dimpl_latdice_1's share,
+       and much of it runs along the row.
+     - The block routes over it (``make block``), but the Metal2 left for the block above the
+       cell is smaller than over the kit's cells.

@@ -9,6 +9,8 @@ from block import chains, check_clocks
 CASES = Path(__file__).parent / "cases"
 PHASE1_LATCHES = ["latdice_cell0", "latdice_cell2", "latdice_cell4", "latdice_cell6"]
 PHASE2_LATCHES = ["latdice_cell1", "latdice_cell3", "latdice_cell5", "latdice_cell7"]
+TDICE_PHASE1_LATCHES = [name.replace("latdice", "lattdice") for name in PHASE1_LATCHES]
+TDICE_PHASE2_LATCHES = [name.replace("latdice", "lattdice") for name in PHASE2_LATCHES]
 
 
 def run(capsys, *argv):
@@ -36,27 +38,31 @@ def instances(text):
     return found
 
 
-def test_chain_phases_and_data():
+@pytest.mark.parametrize("chain, cell", [("latdice", "dimpl_latdice_1"), ("lattdice", "dimpl_lattdice_1")])
+def test_chain_phases_and_data(chain, cell):
     found = instances(chains.netlist())
-    latches = {name: pins for name, (cell, pins) in found.items() if cell == "dimpl_latdice_1"}
-    assert sorted(latches) == sorted(PHASE1_LATCHES + PHASE2_LATCHES)
-    assert [latches[n]["GATE"] for n in PHASE1_LATCHES] == ["latdice_phase1_clock"] * 4
-    assert [latches[n]["GATE"] for n in PHASE2_LATCHES] == ["latdice_phase2_clock"] * 4
-    assert latches["latdice_cell0"]["D"] == "latdice_data_in"
+    latches = {name: pins for name, (kind, pins) in found.items() if kind == cell}
+    first = [name.replace("latdice", chain) for name in PHASE1_LATCHES]
+    second = [name.replace("latdice", chain) for name in PHASE2_LATCHES]
+    assert sorted(latches) == sorted(first + second)
+    assert [latches[n]["GATE"] for n in first] == [f"{chain}_phase1_clock"] * 4
+    assert [latches[n]["GATE"] for n in second] == [f"{chain}_phase2_clock"] * 4
+    assert latches[f"{chain}_cell0"]["D"] == f"{chain}_data_in"
     for index in range(1, 8):
-        assert latches[f"latdice_cell{index}"]["D"] == latches[f"latdice_cell{index - 1}"]["Q"]
-    assert latches["latdice_cell7"]["Q"] == "latdice_data_out"
+        assert latches[f"{chain}_cell{index}"]["D"] == latches[f"{chain}_cell{index - 1}"]["Q"]
+    assert latches[f"{chain}_cell7"]["Q"] == f"{chain}_data_out"
 
 
 def test_chain_drivers():
     found = instances(chains.netlist())
-    for number, port in ((1, "PHI1"), (2, "PHI2")):
-        prefix = f"latdice_phase{number}_driver"
-        assert found[f"{prefix}_stage1"] == (
-            "sg13g2_inv_1", {"A": port, "Y": f"{prefix}_middle"})
-        assert found[f"{prefix}_stage2"] == (
-            "sg13g2_inv_4", {"A": f"{prefix}_middle", "Y": f"latdice_phase{number}_clock"})
-    assert len(found) == 12
+    for chain, ports in (("latdice", ("PHI1", "PHI2")), ("lattdice", ("PHI3", "PHI4"))):
+        for number, port in enumerate(ports, start=1):
+            prefix = f"{chain}_phase{number}_driver"
+            assert found[f"{prefix}_stage1"] == (
+                "sg13g2_inv_1", {"A": port, "Y": f"{prefix}_middle"})
+            assert found[f"{prefix}_stage2"] == (
+                "sg13g2_inv_4", {"A": f"{prefix}_middle", "Y": f"{chain}_phase{number}_clock"})
+    assert len(found) == 24
 
 
 def test_chain_table_takes_a_flip_flop_chain():
@@ -94,7 +100,7 @@ def test_generated_netlist_passes(tmp_path, capsys):
     assert chains.main(["--out", str(path)]) == 0
     code, lines = run(capsys, path)
     assert code == 0, lines
-    assert lines[-1].startswith("check_clocks: PASS: 8 clock pins of 2 phases")
+    assert lines[-1].startswith("check_clocks: PASS: 16 clock pins of 4 phases")
 
 
 @pytest.mark.parametrize("case", ["block_good", "block_diode", "block_cts_with_hook"])
@@ -136,7 +142,12 @@ FAILS = {
         "latdice_phase1_driver_stage2 are missing",
         "latdice phase 2: driver instances latdice_phase2_driver_stage1, "
         "latdice_phase2_driver_stage2 are missing",
-        *[f"{name}.GATE is on net" for name in PHASE1_LATCHES + PHASE2_LATCHES],
+        "lattdice phase 1: driver instances lattdice_phase1_driver_stage1, "
+        "lattdice_phase1_driver_stage2 are missing",
+        "lattdice phase 2: driver instances lattdice_phase2_driver_stage1, "
+        "lattdice_phase2_driver_stage2 are missing",
+        *[f"{name}.GATE is on net" for name in PHASE1_LATCHES + PHASE2_LATCHES
+          + TDICE_PHASE1_LATCHES + TDICE_PHASE2_LATCHES],
     ],
 }
 
@@ -155,7 +166,7 @@ def test_garbled_netlist_fails(capsys):
     code, lines = run(capsys, CASES / "block_garbled.v")
     assert code == 1
     assert lines == [f"check_clocks: FAIL: {CASES / 'block_garbled.v'}: expected a named "
-                     "connection .PIN(net), found 'end of file' at token 153"]
+                     "connection .PIN(net), found 'end of file' at token 206"]
 
 
 def test_missing_netlist_fails(tmp_path, capsys):

@@ -11,7 +11,7 @@ from liberty.parser import parse_liberty
 from dimpl.char import command, library, main
 from dimpl.char import latch as latches
 from dimpl.char.decks import CharError, Corner, Stimulus, kit_corner, kit_root
-from dimpl.char.runs import Run, execute, read_waves
+from dimpl.char.runs import Run, Waves, execute, read_waves
 from dimpl.char.search import Search, least_passing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -130,8 +130,16 @@ def test_search_refuses_a_train_that_does_not_bracket(passed, says):
         Search("stand-in", [0.0, 1.0, 2.0, 3.0]).train(passed, "here")
 
 
-class Folder:
+class Flat:
+    """Stand-in waves in which each cycle's settle nodes hold their judged levels."""
     folder = "stand-in"
+
+    def __init__(self):
+        self.levels = {}
+
+    def window(self, name, start, end):
+        level = self.levels[start][name]
+        return np.array([start, end]), np.array([level, level])
 
 
 def fake_outcome(stored, rising, reference=200e-12):
@@ -141,13 +149,24 @@ def fake_outcome(stored, rising, reference=200e-12):
 
 
 def play(point, outcome_of):
-    """Train and bisect a point on stand-in outcomes of its trials."""
-    def results(trials):
-        return [(latches.Cycle(trial, 0.0, 0.0, 0.0), outcome_of(trial)) for trial in trials]
+    """Train and bisect a point on stand-in outcomes of its trials, each cycle judged 2 ns
+    after its close."""
+    waves = Flat()
 
-    point.read_train(Folder, VDD, results(point.train()))
+    def results(trials):
+        found = []
+        for trial in trials:
+            close = float(len(waves.levels))
+            result = outcome_of(trial)
+            result.after = 2e-9
+            waves.levels[close] = {latches.node_probe(node): level
+                                   for node, level in result.nodes.items()}
+            found.append((latches.Cycle(trial, close, close, close + 2e-9, close), result))
+        return found
+
+    point.read_train(waves, VDD, results(point.train()))
     for _ in range(latches.BISECTIONS):
-        point.read_probes(Folder, VDD, results(point.probes()))
+        point.read_probes(waves, VDD, results(point.probes()))
 
 
 @pytest.mark.parametrize("one, zero", [(0.3e-9, 0.5e-9), (0.5e-9, 0.3e-9),
@@ -184,15 +203,103 @@ def test_races_give_setup_as_minus_offset_and_hold_as_offset():
 
 
 def test_criteria_just_past_their_limits():
-    reference = 200e-12
-    late = reference * (1 + latches.PUSH_OUT)
+    reference = latches.Reference(200e-12)
+    late = reference.delay * (1 + latches.PUSH_OUT)
     assert latches.stores_new(latches.Outcome(VDD, late, 1.0), VDD, 1, reference)
     assert not latches.stores_new(latches.Outcome(VDD, late * 1.0001, 1.0), VDD, 1, reference)
     near = VDD * (1 - latches.GLITCH)
-    assert latches.stores_new(latches.Outcome(near + 1e-6, reference, 1.0), VDD, 1, reference)
-    assert not latches.stores_new(latches.Outcome(near - 1e-6, reference, 1.0), VDD, 1, reference)
-    assert latches.keeps_old(latches.Outcome(0.0, None, latches.GLITCH))
-    assert not latches.keeps_old(latches.Outcome(0.0, None, latches.GLITCH + 1e-6))
+    assert latches.stores_new(latches.Outcome(near + 1e-6, 200e-12, 1.0), VDD, 1, reference)
+    assert not latches.stores_new(latches.Outcome(near - 1e-6, 200e-12, 1.0), VDD, 1, reference)
+    assert latches.keeps_old(latches.Outcome(0.0, None, latches.GLITCH), VDD, reference)
+    assert not latches.keeps_old(latches.Outcome(0.0, None, latches.GLITCH + 1e-6), VDD,
+                                 reference)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_settle_criterion_just_past_its_tolerance(side):
+    reference = latches.Reference(200e-12, np.array([0.0, 2e-9]),
+                                  {"x1": np.array([1.0, 1.2]), "p0": np.array([0.8, 0.9])})
+    for past, passes in ((-0.005, True), (0.005, False)):
+        nodes = {"x1": 1.1, "p0": 0.85 + side * (latches.SETTLE_TOLERANCE + past) * VDD}
+        stored = latches.Outcome(VDD, 200e-12, 1.0, nodes, 1e-9)
+        kept = latches.Outcome(0.0, None, 0.0, nodes, 1e-9)
+        assert latches.stores_new(stored, VDD, 1, reference) == passes
+        assert latches.keeps_old(kept, VDD, reference) == passes
+    # past the trace's end a node is held to the trace's last level
+    late = latches.Outcome(VDD, 200e-12, 1.0, {"x1": 1.2, "p0": 0.9}, 5e-9)
+    assert latches.stores_new(late, VDD, 1, reference)
+
+
+def test_a_p_node_left_at_the_old_level_fails_setup_while_q_is_right():
+    # Q takes the new D from 120 ps of setup on, but p0 and p2 reach their new levels only
+    # from 300 ps on and stay at the old ones before
+    point = latches.RacePoint(*latches.CONSTRAINT_SLEWS[:2])
+    levels = {1: {"p0": 0.93, "p2": 0.93, "p1": 0.0}, 0: {"p0": 0.0, "p2": 0.0, "p1": 0.93}}
+
+    def outcome_of(trial):
+        setup = -trial.margin
+        if setup < 120e-12:
+            return latches.Outcome((1 - trial.rising) * VDD, None, 0.0,
+                                   dict(levels[1 - trial.rising]))
+        nodes = dict(levels[trial.rising])
+        if setup < 300e-12:
+            nodes.update(p0=levels[1 - trial.rising]["p0"], p2=levels[1 - trial.rising]["p2"])
+        return latches.Outcome(trial.rising * VDD, 200e-12, 1.0, nodes)
+
+    play(point, outcome_of)
+    step = point.offsets[1] - point.offsets[0]
+    for rising in (1, 0):
+        value = point.searches["setup", rising].value
+        assert 300e-12 <= value <= 300e-12 + step / 2 ** latches.BISECTIONS, rising
+
+
+@pytest.mark.parametrize("kick", [0.30, -0.30])
+def test_hold_is_held_to_the_levels_that_a_late_d_edge_leaves(kick):
+    # Any D edge in hold moves p1 by `kick` V through its coupling, however late. A D edge
+    # earlier than 150 ps after the close also leaves p3 moved by 0.2 V.
+    point = latches.RacePoint(*latches.CONSTRAINT_SLEWS[:2], settling=True)
+    assert len(point.train()) == 2 * len(point.offsets) + 4
+
+    def outcome_of(trial):
+        if trial.margin < 0:
+            nodes = {"p1": 0.9 if trial.rising else 0.0, "p3": 0.9 if trial.rising else 0.0}
+            return latches.Outcome(trial.rising * VDD, 200e-12, 1.0, nodes)
+        nodes = {"p1": 0.8 + kick, "p3": 0.8 + (0.2 if trial.margin < 150e-12 else 0.0)}
+        return latches.Outcome((1 - trial.rising) * VDD, None, 0.0, nodes)
+
+    play(point, outcome_of)
+    step = point.offsets[1] - point.offsets[0]
+    for rising in (1, 0):
+        value = point.searches["hold", rising].value
+        assert 150e-12 <= value <= 150e-12 + step / 2 ** latches.BISECTIONS, rising
+
+
+def test_a_long_hold_reference_that_loses_the_level_fails():
+    point = latches.RacePoint(*latches.CONSTRAINT_SLEWS[:2], settling=True)
+
+    def outcome_of(trial):
+        if trial.margin < 0:
+            return latches.Outcome(trial.rising * VDD, 200e-12, 1.0, {"p1": 0.9})
+        return latches.Outcome((1 - trial.rising) * VDD, None, 0.5, {"p1": 0.8})
+
+    with pytest.raises(CharError, match="D edge with a long hold margin does not keep"):
+        play(point, outcome_of)
+
+
+def test_a_latch_without_settle_nodes_keeps_the_q_only_criteria(tmp_path):
+    names = ["time", "v(d)", "v(gate)", "v(q)"]
+    times = np.linspace(0.0, 3e-9, 31)
+    waves = Waves(tmp_path, names, [times, 0 * times, 0 * times, np.where(times > 1e-9, VDD, 0)])
+    cycle = latches.Cycle(latches.Trial(True, 1, -1e-9, 50e-12, 50e-12), 0.0, 0.5e-9, 3e-9, 1e-9)
+    plain = stand_in_latch()
+    assert plain.search_probes == plain.probes
+    result = latches.outcome(waves, plain, VDD, cycle)
+    assert result.nodes == {}
+    assert latches.stores_new(result, VDD, 1, latches.Reference(result.delay))
+    settling = latches.Latch(CELL, plain.ports, "D", "GATE", "Q", ["p0"], ["p0"])
+    assert settling.search_probes == plain.probes + ["v(xdut.p0)"]
+    with pytest.raises(CharError, match=r"ngspice wrote no vector v\(xdut.p0\)"):
+        latches.outcome(waves, settling, VDD, cycle)
 
 
 def test_edges_cross_50_percent_when_placed_and_short_pulses_stay_low():
@@ -278,6 +385,28 @@ def test_an_unknown_family_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(tmp_path)
     said = fails_writing_nothing(tmp_path, capsys, "--config", config)
     assert "family 'flipflop' has no characteriser" in said
+
+
+def settle_nodes_fail(tmp_path, capsys, monkeypatch, line):
+    settings = tmp_path / "cells" / CELL / f"{CELL}.toml"
+    settings.parent.mkdir(parents=True)
+    text = (ROOT / "cells" / CELL / f"{CELL}.toml").read_text()
+    settings.write_text(text.replace("\n[layout]", f"{line}\n\n[layout]"))
+    config = configuration(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    return fails_writing_nothing(tmp_path, capsys, "--config", config,
+                                 "--extracted", str(NETLIST.parent))
+
+
+def test_a_settle_node_missing_from_the_netlist_fails(tmp_path, capsys, monkeypatch):
+    said = settle_nodes_fail(tmp_path, capsys, monkeypatch, 'settle_nodes = ["x0", "p0"]')
+    assert f".subckt {CELL} has no inner net p0 of settle_nodes" in said
+
+
+@pytest.mark.parametrize("value", ['"x0"', '[1, 2]', '["x0", ""]', '[["x0"]]'])
+def test_garbled_settle_nodes_fail(tmp_path, capsys, monkeypatch, value):
+    said = settle_nodes_fail(tmp_path, capsys, monkeypatch, f"settle_nodes = {value}")
+    assert "settle_nodes must be a list of node names" in said
 
 
 def test_an_unparsed_value_names_its_folder(tmp_path):

@@ -22,8 +22,10 @@ DEFAULTS = dict(x_low=0.05, x_high_drop=0.05, latch=1, r_leak0=1e15, r_leak2=1e1
 
 def sim(*args, out):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    # A garbled deck can make ngspice print bytes that are not UTF-8 (its log tail).
     return subprocess.run(["sh", "benches/sim.sh", "--out", str(out), *args], cwd=ROOT,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True, encoding="utf-8", errors="replace",
+                          timeout=600)
 
 
 def figures(run):

@@ -312,7 +312,32 @@ def test_extracted_netlist_without_the_cell_fails(run, tmp_path):
     netlist.write_text(cases.extracted_text(case).replace("spacing_three", "other_cell"))
     code, out, err = run(case, options=["--netlist", str(netlist)])
     assert code == 1
-    assert f"{netlist} holds no subcircuit spacing_three" in err
+    assert f"none of the netlists {netlist} holds a subcircuit spacing_three" in err
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_each_cell_is_checked_in_the_netlist_that_defines_it(run, tmp_path, first):
+    case = cases.three_nodes()
+    other = tmp_path / "other.spice"
+    other.write_text(cases.extracted_text(case).replace("spacing_three", "other_cell"))
+    own = tmp_path / "extracted.spice"
+    own.write_text(cases.extracted_text(case))
+    wrong = tmp_path / "wrong.spice"
+    wrong.write_text(cases.extracted_text(case, swap=("a", "c")))
+    netlists = [other, own, wrong] if first else [other, wrong, own]
+    code, out, err = run(case, options=[word for path in netlists for word in ("--netlist", str(path))])
+    if first:
+        assert code == 0, err
+    else:
+        assert code == 1
+        assert f"differ from {wrong}" in err
+
+
+def test_a_missing_netlist_fails(run, tmp_path):
+    case = cases.three_nodes()
+    code, out, err = run(case, options=["--netlist", str(tmp_path / "absent.spice")])
+    assert code == 1
+    assert f"no extracted netlist at {tmp_path / 'absent.spice'}" in err
 
 
 @pytest.mark.parametrize("apart", [(0, 0), (300, 0), (0, 300), (300, 400), (-300, -400)])

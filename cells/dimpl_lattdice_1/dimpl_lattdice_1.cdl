@@ -12,12 +12,12 @@ MPI1 db D VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
 MNA1 gn0 GATE VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MPA1 gn0 GATE VDD VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
 MNA2 gp0 gn0 VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MPA2 gp0 gn0 VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
+MPA2 gp0 gn0 VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
 * clock driver b, for TG2, MC2, MB2, MB3, MD2 and MD3 only: gn2 = !GATE, gp2 = GATE
 MNB1 gn2 GATE VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MPB1 gn2 GATE VDD VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MPB1 gn2 GATE VDD VDD sg13_lv_pmos m=1 w=1.04u l=0.13u ng=1
 MNB2 gp2 gn2 VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MPB2 gp2 gn2 VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
+MPB2 gp2 gn2 VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
 * TG1 writes db into x0, TG2 writes db into x2 (two same-polarity nodes)
 MTN1 x0 gp0 db VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 MTP1 x0 gn0 db VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1

@@ -94,7 +94,23 @@ def cell_latch(cell, netlist):
     supplies = {kind: pin for pin, kind in pins.items() if kind in ("power", "ground")}
     if supplies != {"power": "VDD", "ground": "VSS"}:
         raise CharError(f"{settings_path}: the supplies must be VDD (power) and VSS (ground)")
-    return latches.Latch(cell, ports, data, enable, outputs[0], nets)
+    return latches.Latch(cell, ports, data, enable, outputs[0], nets,
+                         settle_nodes(settings, settings_path, netlist, cell, nets))
+
+
+def settle_nodes(settings, settings_path, netlist, cell, nets):
+    """The cell's settle_nodes, each an inner net of the extracted netlist."""
+    names = settings.get("settle_nodes", [])
+    if not isinstance(names, list) or not all(isinstance(name, str) and name.strip()
+                                              for name in names):
+        raise CharError(f"{settings_path}: settle_nodes must be a list of node names, "
+                        f"not {names!r}")
+    known = {net.lower() for net in nets}
+    missing = [name for name in names if name.lower() not in known]
+    if missing:
+        raise CharError(f"{netlist}: .subckt {cell} has no inner net {', '.join(missing)} "
+                        f"of settle_nodes in {settings_path}")
+    return list(names)
 
 
 def lef_area(path, cell):
@@ -110,15 +126,23 @@ def lef_area(path, cell):
     return float(size[1]) * float(size[2])
 
 
-def criteria():
-    push, glitch = (f"{share * 100:g} %" for share in (latches.PUSH_OUT, latches.GLITCH))
+def criteria(settling=()):
+    """The library's comment. settling names the cells with settle nodes."""
+    push, glitch, tolerance = (f"{share * 100:g} %" for share in
+                               (latches.PUSH_OUT, latches.GLITCH, latches.SETTLE_TOLERANCE))
+    settle = ""
+    if settling:
+        settle = (f" For the cells with settle nodes ({', '.join(settling)}), setup, hold and "
+                  "the pulse width also require each settle node within "
+                  f"{tolerance} of VDD of its level at the same time after GATE falls in a "
+                  "long-margin cycle that stores the same level.")
     return ("From the extracted netlist, driven by straight ramps. Delays run from the input's "
             "50 % to the output's 50 %, slews from 20 to 80 %. Setup is the least margin of D "
             "before GATE falls at which Q takes the new D and the D-to-Q delay is at most "
             f"{push} over its value at a long margin. Hold is the least margin of D after GATE "
             "falls, negative if before it, at which Q keeps the stored value and moves by at most "
             f"{glitch} of VDD. The pulse width is the least GATE high pulse that stores either "
-            "level by the setup criterion. Energy is the supply charge times VDD, less leakage "
+            f"level by the setup criterion.{settle} Energy is the supply charge times VDD, less leakage "
             "and less the load's C V2 where Q rises. Leakage is the supply current times VDD.")
 
 
@@ -174,17 +198,20 @@ def characterise(args):
         run_jobs([(key, job) for key, item in work.items() for job in item.later_jobs(stage)],
                  spent)
 
+    settling = [cell for cell in cells if found[cell][0].settle_nodes]
     for corner in corners:
-        whole = library.header(corner.library, corner, criteria(), latches.SLEWS, latches.LOADS,
-                               latches.CONSTRAINT_SLEWS)
+        whole = library.header(corner.library, corner, criteria(settling), latches.SLEWS,
+                               latches.LOADS, latches.CONSTRAINT_SLEWS)
         whole.groups += [library.latch_cell(found[cell][0], found[cell][2],
                                             work[cell, corner.name].result()) for cell in cells]
         sources = ", ".join(str(found[cell][1]) for cell in cells)
         path = library.write(Path(args.out) / "views" / "lib" / f"{corner.library}.lib", whole,
                              sources)
-        runs = [pair for cell in cells for pair in spent[cell, corner.name]]
-        wall, cpu = (sum(pair[k] for pair in runs) for k in (0, 1))
-        print(f"{corner.name}: {path}: {len(runs)} runs, {wall / len(runs):.2f} s per run, "
-              f"{cpu:.1f} CPU s")
+        print(f"{corner.name}: {path}")
+        for cell in cells:
+            runs = spent[cell, corner.name]
+            wall, cpu = (sum(pair[k] for pair in runs) for k in (0, 1))
+            print(f"{corner.name} {cell}: {len(runs)} runs, {wall / len(runs):.2f} s per run, "
+                  f"{cpu:.1f} CPU s")
     print(f"{time.monotonic() - start:.1f} s on {workers()} workers")
     return 0

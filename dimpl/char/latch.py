@@ -28,12 +28,23 @@ PUSH_OUT = 0.10
 GLITCH = 0.10
 SETTLED = 0.01
 
+# Each settle node of an F-DICE cell must end within this share of VDD of its level at a long
+# margin. A p node left this far below its level lets the PMOS it drives conduct until the
+# next write.
+SETTLE_TOLERANCE = 0.10
+
 # A train of stepped margins in one transient brackets each constraint, and each bisection
 # round then halves the bracket. The value lies within a step / 2**BISECTIONS of the
 # boundary, which at the fastest slews is 5 ps for setup and hold and 3 ps for the pulse.
 RACE_MARGINS = 5
 PULSE_MARGINS = 6
 BISECTIONS = 6
+
+# A block transistor of an F-DICE cell passes a 1 only slowly and stops passing it early in
+# a slow GATE fall, so the settle criterion needs longer setup margins and pulses than Q
+# alone. The trains of cells with settle nodes reach this much further, a race's by a quarter
+# of the GATE ramp more, in whole train steps.
+SETTLE_REACH = 0.3e-9
 
 # Bisection runs carry the trials of this many points, so that ngspice's start-up (a third
 # of a second, reading the kit's models) is paid once for them.
@@ -42,18 +53,28 @@ BATCH = 6
 
 @dataclass
 class Latch:
-    """The pins of a D latch, transparent while enable is high, and its inner nets."""
+    """The pins of a D latch, transparent while enable is high, its inner nets, and the inner
+    nodes that the constraint and pulse criteria require settled."""
     name: str
     ports: list
     data: str
     enable: str
     output: str
     nets: list = field(default_factory=list)
+    settle_nodes: list = field(default_factory=list)
 
     @property
     def probes(self):
         return [f"v({pin.lower()})" for pin in (self.data, self.enable, self.output)] + \
                [f"i(v{pin.lower()})" for pin in ("vdd", self.data, self.enable)]
+
+    @property
+    def search_probes(self):
+        return self.probes + [node_probe(node) for node in self.settle_nodes]
+
+
+def node_probe(node):
+    return f"v(xdut.{node.lower()})"
 
 
 @dataclass
@@ -165,10 +186,13 @@ class Trial:
 
 @dataclass
 class Cycle:
+    """One trial in a search run: where its window starts, the edge under test, the judging
+    time, and the GATE fall that closes the latch."""
     trial: Trial
     start: float
     at: float
     judge: float
+    close: float = 0.0
 
 
 def search_stimulus(latch, vdd, trials):
@@ -203,7 +227,7 @@ def search_stimulus(latch, vdd, trials):
             stimulus.edge(data, trial.data_slew, data_at)
             stimulus.edge(enable, trial.enable_slew, enable_at)
             judge = max(data_at + data_ramp / 2, enable_at + enable_ramp / 2) + SETTLE
-            cycles.append(Cycle(trial, now, data_at, judge))
+            cycles.append(Cycle(trial, now, data_at, judge, enable_at))
             now = judge
             quick_edge(enable)
         else:
@@ -221,7 +245,7 @@ def search_stimulus(latch, vdd, trials):
             stimulus.edge(enable, trial.enable_slew, rise_at)
             stimulus.edge(enable, trial.enable_slew, rise_at + trial.margin)
             judge = rise_at + max(trial.margin, 0.0) + enable_ramp / 2 + SETTLE
-            cycles.append(Cycle(trial, now, rise_at, judge))
+            cycles.append(Cycle(trial, now, rise_at, judge, rise_at + trial.margin))
             now = judge + GUARD
     return stimulus, cycles, now
 
@@ -230,10 +254,27 @@ def search_stimulus(latch, vdd, trials):
 class Outcome:
     """Q's level at the judging time, its delay from the edge under test (None if Q never
     crossed 50 % towards the new level), and how far Q moved towards the new level, as a
-    share of VDD."""
+    share of VDD. nodes holds each settle node's level at the judging time, which comes
+    `after` seconds after the closing GATE edge."""
     final: float
     delay: float
     moved: float
+    nodes: dict = field(default_factory=dict)
+    after: float = 0.0
+
+
+@dataclass
+class Reference:
+    """The long-margin cycle that stores one level: its delay from the edge under test, and
+    each settle node's trace from the closing GATE edge to the judging time."""
+    delay: float
+    after: np.ndarray = None
+    levels: dict = field(default_factory=dict)
+
+    def level(self, node, after):
+        """The node's level at `after` past the close. The trace ends at the cycle's judging
+        time, so a trial judged later is held to the trace's last level."""
+        return float(np.interp(after, self.after, self.levels[node]))
 
 
 def outcome(waves, latch, vdd, cycle):
@@ -247,19 +288,65 @@ def outcome(waves, latch, vdd, cycle):
     found = waves.crossings(out, vdd / 2, rising, cycle.start, cycle.judge)
     delay = float(found[0]) - cycle.at if len(found) else None
     extreme = waves.extreme(out, cycle.start, cycle.judge, bool(rising)) / vdd
-    return Outcome(waves.at(out, cycle.judge), delay, extreme if rising else 1 - extreme)
+    nodes = {node: waves.at(node_probe(node), cycle.judge) for node in latch.settle_nodes}
+    return Outcome(waves.at(out, cycle.judge), delay, extreme if rising else 1 - extreme, nodes,
+                   cycle.judge - cycle.close)
+
+
+def reference_cycle(waves, vdd, cycle, result, level, what):
+    """The Reference of a long-margin cycle that must store `level`."""
+    if result.delay is None or abs(result.final - level * vdd) > SETTLED * vdd:
+        raise CharError(f"{waves.folder}: a {what} does not store {level}, so there is no "
+                        "reference delay")
+    reference = Reference(result.delay)
+    for node in result.nodes:
+        times, values = waves.window(node_probe(node), cycle.close, cycle.judge)
+        reference.after, reference.levels[node] = times - cycle.close, values
+    return reference
+
+
+def hold_reference(waves, vdd, result, level, what):
+    """The Reference of a cycle whose D edge comes long after the close and must keep
+    `level`: each settle node's level at its judging time, after the D edge. A D edge in
+    hold moves the floating p nodes through their coupling to D's nets however late it
+    comes, so a hold trial is held to these levels and not to a cycle that never moved D."""
+    if abs(result.final - level * vdd) > SETTLED * vdd or result.moved > GLITCH:
+        raise CharError(f"{waves.folder}: a {what} does not keep {level}, so there is no "
+                        "reference for the settle nodes")
+    reference = Reference(None, np.array([0.0]))
+    for node, value in result.nodes.items():
+        reference.levels[node] = np.array([value])
+    return reference
+
+
+def settled(result, vdd, reference):
+    """Every settle node within SETTLE_TOLERANCE of VDD of the reference's level at the same
+    time after the close."""
+    return all(abs(level - reference.level(node, result.after)) <= SETTLE_TOLERANCE * vdd
+               for node, level in result.nodes.items())
 
 
 def stores_new(result, vdd, rising, reference):
-    """The setup and pulse criterion: Q ends at the new level and its delay is at most
-    PUSH_OUT over the reference."""
+    """The setup and pulse criterion: Q ends at the new level, its delay is at most PUSH_OUT
+    over the reference's, and the settle nodes are at the reference's levels."""
     captured = abs(result.final - rising * vdd) <= GLITCH * vdd
-    return captured and result.delay is not None and result.delay <= (1 + PUSH_OUT) * reference
+    return (captured and result.delay is not None
+            and result.delay <= (1 + PUSH_OUT) * reference.delay
+            and settled(result, vdd, reference))
 
 
-def keeps_old(result):
-    """The hold criterion: Q moves by no more than GLITCH of VDD towards the new level."""
-    return result.moved <= GLITCH
+def keeps_old(result, vdd, reference):
+    """The hold criterion: Q moves by no more than GLITCH of VDD towards the new level, and
+    the settle nodes are at the levels of the reference that stores the old one."""
+    return result.moved <= GLITCH and settled(result, vdd, reference)
+
+
+def extended(margins, reach):
+    """The evenly stepped margins, continued upwards by whole steps until they reach that
+    much further."""
+    step = margins[1] - margins[0]
+    count = int(np.ceil(reach / step - 1e-9))
+    return margins + [margins[-1] + k * step for k in range(1, count + 1)]
 
 
 def long_margin(*slews):
@@ -270,15 +357,21 @@ class RacePoint:
     """Setup and hold of both D edges at one pair of D and GATE slews.
 
     A D edge x after the GATE fall answers both constraints, since the setup margin is -x
-    and the hold margin is x.
+    and the hold margin is x. For a cell with settle nodes, a hold trial's settle nodes are
+    held to the levels that the same D edge leaves with a long hold margin.
     """
 
-    def __init__(self, data_slew, enable_slew):
+    def __init__(self, data_slew, enable_slew, settling=False):
         self.slews = (data_slew, enable_slew)
         low = -(0.8e-9 + data_slew / SLEW_SHARE / 2)
         high = 0.4e-9 + enable_slew / SLEW_SHARE / 2
         self.offsets = [float(x) for x in np.linspace(low, high, RACE_MARGINS)]
-        self.reference = {}
+        if settling:
+            reach = SETTLE_REACH + enable_slew / SLEW_SHARE / 4
+            self.offsets = [-x for x in extended([-x for x in reversed(self.offsets)], reach)]
+            self.offsets.reverse()
+        self.settling = settling
+        self.reference, self.held = {}, {}
         where = f"D slew {data_slew * 1e9:g} ns, GATE slew {enable_slew * 1e9:g} ns"
         self.searches = {}
         for rising in (1, 0):
@@ -291,21 +384,36 @@ class RacePoint:
         return Trial(True, rising, offset, *self.slews)
 
     def train(self):
-        long = -long_margin(*self.slews)
-        return [self.trial(rising, long) for rising in (1, 0)] + \
-               [self.trial(rising, x) for x in self.offsets for rising in (1, 0)]
+        long = long_margin(*self.slews)
+        references = [self.trial(rising, -long) for rising in (1, 0)]
+        if self.settling:
+            references += [self.trial(rising, long) for rising in (1, 0)]
+        return references + [self.trial(rising, x) for x in self.offsets for rising in (1, 0)]
 
     def read_train(self, waves, vdd, results):
-        for rising, (_, result) in zip((1, 0), results[:2]):
-            self.reference[rising] = reference_delay(waves, vdd, result, rising,
+        for rising, (cycle, result) in zip((1, 0), results[:2]):
+            self.reference[rising] = reference_cycle(waves, vdd, cycle, result, rising,
                                                      "D edge with a long setup margin")
-        found = {(cycle.trial.rising, cycle.trial.margin): result for cycle, result in results[2:]}
+        count = 2
+        if self.settling:
+            for rising, (_, result) in zip((1, 0), results[2:4]):
+                self.held[rising] = hold_reference(waves, vdd, result, 1 - rising,
+                                                   "D edge with a long hold margin")
+            count = 4
+        found = {(cycle.trial.rising, cycle.trial.margin): result
+                 for cycle, result in results[count:]}
         for rising in (1, 0):
             self.searches["setup", rising].train(
-                [stores_new(found[rising, x], vdd, rising, self.reference[rising])
+                [self.passes("setup", rising, found[rising, x], vdd)
                  for x in reversed(self.offsets)], waves.folder)
             self.searches["hold", rising].train(
-                [keeps_old(found[rising, x]) for x in self.offsets], waves.folder)
+                [self.passes("hold", rising, found[rising, x], vdd) for x in self.offsets],
+                waves.folder)
+
+    def passes(self, kind, rising, result, vdd):
+        if kind == "setup":
+            return stores_new(result, vdd, rising, self.reference[rising])
+        return keeps_old(result, vdd, self.held.get(rising, self.reference[1 - rising]))
 
     def probes(self):
         setups = [self.trial(rising, -self.searches["setup", rising].probe()) for rising in (1, 0)]
@@ -315,11 +423,7 @@ class RacePoint:
     def read_probes(self, waves, vdd, results):
         keys = [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)]
         for (kind, rising), (_, result) in zip(keys, results):
-            if kind == "setup":
-                passed = stores_new(result, vdd, rising, self.reference[rising])
-            else:
-                passed = keeps_old(result)
-            self.searches[kind, rising].judge(passed)
+            self.searches[kind, rising].judge(self.passes(kind, rising, result, vdd))
 
 
 class PulsePoint:
@@ -329,10 +433,12 @@ class PulsePoint:
     bisected, since the other cannot set the value.
     """
 
-    def __init__(self, enable_slew):
+    def __init__(self, enable_slew, settling=False):
         self.slew = enable_slew
         high = 0.8e-9 + enable_slew / SLEW_SHARE
         self.widths = [float(w) for w in np.linspace(0.0, high, PULSE_MARGINS)]
+        if settling:
+            self.widths = extended(self.widths, SETTLE_REACH)
         self.reference = {}
         self.searches = {level: Search(f"pulse width writing {level} (GATE slew "
                                        f"{enable_slew * 1e9:g} ns)", self.widths)
@@ -348,8 +454,9 @@ class PulsePoint:
                [self.trial(level, w) for w in self.widths for level in (1, 0)]
 
     def read_train(self, waves, vdd, results):
-        for level, (_, result) in zip((1, 0), results[:2]):
-            self.reference[level] = reference_delay(waves, vdd, result, level, "long GATE pulse")
+        for level, (cycle, result) in zip((1, 0), results[:2]):
+            self.reference[level] = reference_cycle(waves, vdd, cycle, result, level,
+                                                    "long GATE pulse")
         found = {(cycle.trial.rising, cycle.trial.margin): result for cycle, result in results[2:]}
         for level in (1, 0):
             self.searches[level].train(
@@ -369,13 +476,6 @@ class PulsePoint:
     @property
     def value(self):
         return max(self.searches[level].value for level in self.levels)
-
-
-def reference_delay(waves, vdd, result, level, what):
-    if result.delay is None or abs(result.final - level * vdd) > SETTLED * vdd:
-        raise CharError(f"{waves.folder}: a {what} does not store {level}, so there is no "
-                        "reference delay")
-    return result.delay
 
 
 def leakage_states(latch):
@@ -436,9 +536,10 @@ class Characterisation:
         self.latch, self.corner = latch, corner
         self.netlist, self.folder = Path(netlist), Path(folder)
         self.events = {}
-        self.races = {(i, j): RacePoint(d, g) for i, d in enumerate(CONSTRAINT_SLEWS)
+        settling = bool(latch.settle_nodes)
+        self.races = {(i, j): RacePoint(d, g, settling) for i, d in enumerate(CONSTRAINT_SLEWS)
                       for j, g in enumerate(CONSTRAINT_SLEWS)}
-        self.pulses = {k: PulsePoint(g) for k, g in enumerate(CONSTRAINT_SLEWS)}
+        self.pulses = {k: PulsePoint(g, settling) for k, g in enumerate(CONSTRAINT_SLEWS)}
         self.nodesets, self.leakage_levels, self.leakage = [], [], {}
 
     def deck(self, name, stimulus, end, probes=None, options=OPTIONS):
@@ -482,7 +583,8 @@ class Characterisation:
     def search_job(self, name, work, method):
         trials = [trial for _, point_trials in work for trial in point_trials]
         stimulus, cycles, end = search_stimulus(self.latch, self.corner.vdd, trials)
-        run = Run(self.folder / name, self.deck(name, stimulus, end, options=SEARCH_OPTIONS))
+        run = Run(self.folder / name, self.deck(name, stimulus, end, self.latch.search_probes,
+                                                SEARCH_OPTIONS))
 
         def read(run):
             vdd = self.corner.vdd

@@ -27,15 +27,17 @@ def latch_devices(storage):
     block transistor MBi joins to x(i-1) while GATE=1, with a dummy MDi on pi."""
     if storage not in STORAGES:
         raise ValueError(f"latch storage {storage!r} is none of {', '.join(STORAGES)}")
-    # the TDICE clock drivers carry the block transistors and dummies too
-    stage1 = {"DICE": (640, 800), "TDICE": (1000, 1000)}[storage]
+    # The TDICE clock drivers also carry the block transistors, the dummies and longer wires.
+    # Widths (NMOS, PMOS) of stage 1 and stage 2 of driver a, then of driver b.
+    a1, a2, b1, b2 = {"DICE": ((500, 640), (500, 640), (500, 800), (500, 640)),
+                      "TDICE": ((500, 1000), (500, 800), (500, 1040), (500, 800))}[storage]
     d = {
         "MNI0": ("db", "D", "VSS", 640), "MNI1": ("db", "D", "VSS", 640),
         "MPI0": ("db", "D", "VDD", 420), "MPI1": ("db", "D", "VDD", 420),
-        "MNA1": ("gn0", "GATE", "VSS", 500), "MPA1": ("gn0", "GATE", "VDD", stage1[0]),
-        "MNA2": ("gp0", "gn0", "VSS", 500), "MPA2": ("gp0", "gn0", "VDD", 640),
-        "MNB1": ("gn2", "GATE", "VSS", 500), "MPB1": ("gn2", "GATE", "VDD", stage1[1]),
-        "MNB2": ("gp2", "gn2", "VSS", 500), "MPB2": ("gp2", "gn2", "VDD", 640),
+        "MNA1": ("gn0", "GATE", "VSS", a1[0]), "MPA1": ("gn0", "GATE", "VDD", a1[1]),
+        "MNA2": ("gp0", "gn0", "VSS", a2[0]), "MPA2": ("gp0", "gn0", "VDD", a2[1]),
+        "MNB1": ("gn2", "GATE", "VSS", b1[0]), "MPB1": ("gn2", "GATE", "VDD", b1[1]),
+        "MNB2": ("gp2", "gn2", "VSS", b2[0]), "MPB2": ("gp2", "gn2", "VDD", b2[1]),
         "MTN1": ("x0", "gp0", "db", 640), "MTP1": ("x0", "gn0", "db", 420),
         "MTN2": ("x2", "gp2", "db", 640), "MTP2": ("x2", "gn2", "db", 420),
         "MN0": ("m0", "x1", "VSS", 640), "MN1": ("x1", "x2", "VSS", 640),
@@ -82,8 +84,8 @@ ORDERS = {
 }
 
 # TDICE has eight split gate columns, whose two gate contacts fill the channel. Dearer
-# GatPoly keeps poly wires out of it, and cheaper Metal2 along the row carries the long nets
-# (x3 from MB0 to MP3B, GATE from driver a to driver b) over it; at route.COST the
+# GatPoly keeps poly wires out of it, and cheaper Metal2 along the row lets the long nets
+# (x3 from MB0 to MP3B, GATE from driver a to driver b) pass over it. At route.COST the
 # negotiation does not settle.
 PRICES = {"DICE": None, "TDICE": {("GatPoly", 1): 6.0, ("GatPoly", 2): 6.0, ("Metal2", 1): 4.0}}
 

@@ -65,7 +65,7 @@ FIXED_RULES = {
 # A step along y is STEP_Y long and priced in proportion.
 COST = {("GatPoly", 1): 2.0, ("GatPoly", 2): 2.0, ("Metal1", 1): 1.0, ("Metal1", 2): 1.0,
         ("Metal2", 1): 12.0, ("Metal2", 2): 3.0, "contact": 4.0, "via": 12.0, "bend": 1.0}
-ROUNDS = 80                # negotiation rounds before giving up (a count)
+ROUNDS = 120               # negotiation rounds before giving up (a count)
 PRESENT = (0.5, 1.2)       # price of crowding another net: first round, growth per round
 HISTORY = 2.0              # history added where an item crowded another net, each round
 NEAR = 260                 # reach around a place that the finish cannot tidy

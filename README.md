@@ -26,7 +26,7 @@ make test     # the tests, the own checks and the block's clock test, then signo
 | extract | build/extracted/CELL.spice, by `signoff extract` |
 | lib | build/views/lib/dimpl_typ_1p20V_25C.lib and dimpl_slow_1p08V_125C.lib, by `python -m dimpl char` |
 | verilog | build/views/verilog/CELL.v, from the typical Liberty |
-| block | build/block/, a two-phase chain of dimpl_latdice_1 placed and routed by OpenROAD-flow-scripts |
+| block | build/block/, a two-phase chain of each dimpl latch placed and routed by OpenROAD-flow-scripts |
 
 The last line that `signoff run` prints is the verdict:
 
@@ -70,7 +70,7 @@ The last line that `signoff run` prints is the verdict:
 | cell | what it is | state |
 |---|---|---|
 | dimpl_latdice_1 | D latch, DICE storage | drawn by the compact generator, characterised at typ and slow, and routed in the block: every check of `signoff run signoff/dimpl.toml` passes. 12.00 x 3.78 um, 45.36 um2 (figure dimpl_latdice_1.area_um2), 1.47 times sg13g2_dlhq_1 (30.84 um2 in the kit's Liberty) |
-| dimpl_lattdice_1 | D latch, TDICE storage | planned |
+| dimpl_lattdice_1 | D latch, TDICE storage (the latch of F-DICE) | drawn by the same generator with storage TDICE, characterised at typ and slow, and routed in the block. 16.80 x 3.78 um, 63.50 um2 (figure dimpl_lattdice_1.area_um2), 2.06 times sg13g2_dlhq_1. Its floating p nodes and their static current are reported in doc/study/lattdice_risk.md |
 | dimpl_dfdice_1 | D flip-flop, DICE master and slave | planned |
 | dimpl_dftdice_1 | D flip-flop, F-DICE | planned |
 | dimpl_dftdice_2 | F-DICE, stronger Q | planned |

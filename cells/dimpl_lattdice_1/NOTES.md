@@ -18,8 +18,12 @@ clock edge must stay under 100 ps at slow with room for the layout's wiring.
 Every figure below comes from one ngspice run with the kit's cornerMOSlv.lib and names it.
 A run is `sh benches/sim.sh --cell dimpl_lattdice_1 [--schematic FILE] DECK CORNER
 [DEVICE=W_UM ...]` from the project root. Its folder and name are
-`build/sim/DECK_CORNER[_schematic][_device_wW ...]`. All runs simulate the schematic. The
-study variants of section 5 are in study/ beside this note.
+`build/sim/DECK_CORNER[_schematic][_device_wW ...]`. All runs simulate the schematic except
+those whose names end in `_ext`, which are run with `--extracted` on the extracted netlist of
+the drawn layout. The `_ext` figures are of the layout that dimpl/pcells draws at the same
+commit as this note, with driver a placed at the cell's left end, and section 1 names the
+earlier layouts where it compares with them. The study variants of section 5 are in study/
+beside this note.
 
 | corner | models | vdd | temp | use |
 |---|---|---|---|---|
@@ -37,9 +41,10 @@ All L = 0.13 um, ng = 1. Total-dose floor: NMOS W >= 0.50 um, PMOS W >= 0.42 um.
 | MNI0, MNI1 | input inverter NMOS, db = !D; two fingers on one db drain | 0.64/0.13 each, 1.28 total | as in dimpl_latdice_1. The hard write now fights a stack of two PMOS and works down to the kit's least width (section 4), so the width is kept for the write's speed |
 | MPI0, MPI1 | input inverter PMOS | 0.42/0.13 each | floor; drives db high for a 0 write, which nothing fights |
 | MNA1, MNB1 | clock driver stage 1 NMOS, gn = !GATE | 0.50/0.13 | floor |
-| MPA1, MPB1 | clock driver stage 1 PMOS | 1.00/0.13 | gn0 (gn2) carries MTP1 0.42, MC0 0.64, stage 2 1.14 and two dummies 1.00, 3.20 um of gate. At dimpl_latdice_1's 0.64 um gn rises too slowly at slow (section 5, item 7). 1.00 um leaves 30 ps for the wiring (section 3), which added 8 ps to dimpl_latdice_1's gn0 and 23 ps to its gn2 |
+| MPA1 | clock driver a stage 1 PMOS, gn0 = !GATE | 1.00/0.13 | gn0 carries MTP1 0.42, MC0 0.64, stage 2 1.30 and two dummies 1.00, 3.36 um of gate. At dimpl_latdice_1's 0.64 um gn rises too slowly at slow (section 5, item 7). This width was chosen to leave about 30 ps for the wiring, which added 8 ps to dimpl_latdice_1's gn0 and 23 ps to its gn2. With the wider stage 2 the schematic leaves 28 ps on gn0's rise, and the drawn layout takes 26 ps of it (section 3, item 2). MPA1 stays at 1.00 um, because the generator did not route the earlier layouts with MPA1 = MPB1 at 1.10 or 1.20 um |
+| MPB1 | clock driver b stage 1 PMOS, gn2 = !GATE | 1.04/0.13 | gn2 carries the same gate width as gn0. At 1.00 um gn2 rose over the deck's 100 ps at slow on the extracted netlist of an earlier layout. At 1.04 um its rise on the drawn layout stays under the limit at slow and is the second slowest inner clock edge (section 3, item 2). The generator did not route the present column order with MPB1 at 1.08, 1.12, 1.16 or 1.20 um and MPA1 unchanged |
 | MNA2, MNB2 | clock driver stage 2 NMOS, gp = GATE | 0.50/0.13 | floor |
-| MPA2, MPB2 | clock driver stage 2 PMOS | 0.64/0.13 | gp0 (gp2) drives MTN1 and two block transistors, 1.64 um; gp rises in 63.0 ps (64.5 ps for gp2) at slow, 10..90 % (`lattdice_write_slow`) |
+| MPA2, MPB2 | clock driver stage 2 PMOS | 0.80/0.13 | gp0 (gp2) drives MTN1 and two block transistors, 1.64 um. At 0.64 um gp0 rose in 117 ps at slow, 10..90 %, on the extracted netlist of an earlier layout, the first one drawn (`lattdice_write_slow_ext` before the layout was redrawn). At 0.80 um it rises in 55.8 ps (57.0 ps for gp2) on the schematic (`lattdice_write_slow`). 1.00 um gives 50.6 ps but slows gn0's rise to 75.1 ps (`lattdice_write_slow_mpa2_w1p00_mpb2_w1p00`). Wider devices in either stage of the driver, among them MPA2 at 1.00 um and MPA1 at 1.20 um with MNA1 at 0.74 um, made the earlier layouts unroutable by the generator, so 0.80 um was the widest those layouts could take |
 | MTN1, MTN2 | transmission-gate NMOS, db into x0 (x2) | 0.64/0.13 | as in dimpl_latdice_1; the pair writes down to the kit's least width (section 4) |
 | MTP1, MTP2 | transmission-gate PMOS | 0.42/0.13 | floor |
 | MP0A..MP3A, MP0B..MP3B | pull-up of xi, two in series, gates pi | 0.42/0.13 each | the stack keeps the current low once the p nodes have settled in a long hold, where the dummies no longer help (section 5). Three in series would cut it further at slow for 4 more devices and a slower write |
@@ -63,32 +68,32 @@ stored 1 first and the stored 0 second, and for two nodes the less favourable of
 | p at 1, just before the close | 0.777 / 0.778 V | 0.673 / 0.676 V | 0.704 / 0.708 V | 0.591 / 0.593 V |
 | p at 1, 10 ns after the close | 0.934 / 0.936 V | 0.810 / 0.813 V | 0.839 / 0.843 V | 0.728 / 0.730 V |
 | p at 1, end of the 1 us hold | 0.934 / 0.935 V | 0.810 / 0.813 V | 0.839 / 0.842 V | 0.728 / 0.730 V |
-| x at 0, highest in the 1 us hold | 1.9 / 1.6 mV | 2.7 / 1.8 mV | 2.8 / 1.8 mV | 2.5 / 1.8 mV |
-| supply current 10 ns after the close | 8.7 / 13.1 nA | 20.8 / 25.8 nA | 164 / 171 nA | 32.5 / 34.6 nA |
-| supply current, end of the 1 us hold | 8.3 / 8.1 nA | 20.9 / 20.2 nA | 166 / 167 nA | 32.5 / 30.8 nA |
+| x at 0, highest in the 1 us hold | 1.9 / 1.5 mV | 2.6 / 1.8 mV | 2.8 / 1.8 mV | 2.4 / 1.8 mV |
+| supply current 10 ns after the close | 8.7 / 13.1 nA | 20.9 / 25.9 nA | 166 / 173 nA | 32.5 / 34.6 nA |
+| supply current, end of the 1 us hold | 8.3 / 8.1 nA | 21.0 / 20.3 nA | 167 / 169 nA | 32.4 / 30.8 nA |
 | p at 1 after 10 ms | 0.786 / 0.786 V | 0.396 / 0.395 V | 0.623 / 0.623 V | 0.766 / 0.766 V |
 | p at 0 after 10 ms | 0.359 / 0.358 V | 0.028 / 0.019 V | 0.024 / 0.020 V | 0.959 / 0.958 V |
 | x at 0, highest in the 10 ms hold | 0.31 / 0.16 mV | 13.9 / 6.9 mV | 5.4 / 2.7 mV | 0.04 / 0.01 mV |
-| supply current after 5 ms | 265 / 265 nA | 7740 / 7760 nA | 3196 / 3219 nA | 11.7 / 9.6 nA |
-| supply current after 10 ms | 275 / 275 nA | 7778 / 7798 nA | 3196 / 3219 nA | 11.0 / 10.9 nA |
-| retention | over 10 ms | 980 / 990 us | over 10 ms | 664 / 669 us, a p node at 0 rising |
+| supply current after 5 ms | 265 / 265 nA | 7741 / 7760 nA | 3198 / 3221 nA | 11.7 / 9.8 nA |
+| supply current after 10 ms | 275 / 275 nA | 7778 / 7798 nA | 3198 / 3221 nA | 11.0 / 10.9 nA |
+| retention | over 10 ms | 980 / 990 us | over 10 ms | 665 / 669 us, a p node at 0 rising |
 | p after the close that follows the operating point | 1.265 V | 1.181 V | 1.195 V | 1.035 V |
-| Q while GATE opens on the stored 0, highest | 0.35 % of vdd | 0.31 % | 0.34 % | 0.32 % |
+| Q while GATE opens on the stored 0, highest | 0.36 % of vdd | 0.33 % | 0.34 % | 0.33 % |
 | fails | 0 | 0 | 0 | 0 |
 
 dimpl_latdice_1 has no floating node, so its hold current is its leakage. The comparison below
 takes the Liberty's leakage power in the two hold states with D opposite to Q, divided by vdd
 (views/lib/dimpl_typ_1p20V_25C.lib and dimpl_slow_1p08V_125C.lib, written from the extracted
-netlist).
+netlist), and gives the schematic's hold currents of the table above as multiples of it.
 
 | hold current, stored 1 / stored 0 | typ | slow |
 |---|---|---|
-| dimpl_lattdice_1, end of the 1 us hold (schematic) | 8.3 / 8.1 nA | 20.9 / 20.2 nA |
-| dimpl_lattdice_1, after 10 ms (schematic) | 275 / 275 nA | 7778 / 7798 nA |
 | dimpl_latdice_1, Liberty leakage (extracted) | 0.394 / 0.396 nA | 1.975 / 2.380 nA |
+| dimpl_lattdice_1 at the end of the 1 us hold, times that leakage | 21.0 / 20.4 | 10.6 / 8.5 |
+| dimpl_lattdice_1 after 10 ms, times that leakage | 699 / 696 | 3938 / 3276 |
 
 1. The goal of 1 uA at typ is met after both holds. The settled current at typ is 3.6 times
-   below it, and about 700 times dimpl_latdice_1's leakage.
+   below it.
 2. At the close a p node at 1 rises by 0.157 V at typ: its dummy over-compensates the block
    transistor's turn-off. Between 5 and 10 ms the p nodes at typ move by 2 mV and the current
    by 4 %, so the 10 ms figures are close to the settled state.
@@ -96,7 +101,7 @@ netlist).
    and the leakage of the p node's junctions and gates. At slow the p nodes at 1 cross vdd/2
    after about 1 ms and settle near 0.4 V, where both PMOS of the stack conduct. The latch
    keeps its bit, and the current grows to the 10 ms figure.
-4. At sfc the p nodes at 0 rise instead, through vdd/2 after 664 us, because the gate current
+4. At sfc the p nodes at 0 rise instead and set the retention time, because the gate current
    of the conducting PMOS outweighs the block transistor's off current at -40 C. The x node
    at 1 is then held by a pull-up near its threshold. The variants of section 5 without
    dummies and with one PMOS do the same (`lattdice_hold_sfc_probe`,
@@ -109,25 +114,38 @@ netlist).
 
 The deck is latdice_write's (dimpl_latdice_1's note, section 2) for this cell. At each
 instant where it checks the x nodes it also requires each p node at 1 above vdd/2 and each p
-node at 0 within 10 % of vdd of 0.
+node at 0 within 10 % of vdd of 0. The two extracted columns simulate the extracted netlist of
+the drawn layout, with its devices and wiring capacitance.
 
-| figure | typ | slow | sf | sfc |
-|---|---|---|---|---|
-| run | `lattdice_write_typ` | `lattdice_write_slow` | `lattdice_write_sf` | `lattdice_write_sfc` |
-| D->Q rise / fall | 170 / 244 ps | 272 / 380 ps | 224 / 281 ps | 237 / 294 ps |
-| GATE->Q rise / fall | 220 / 275 ps | 348 / 430 ps | 284 / 329 ps | 297 / 345 ps |
-| Q slew rise / fall | 76 / 77 ps | 122 / 122 ps | 106 / 97 ps | 97 / 89 ps |
-| write settles, W1 / W2 / W3 / W4 | 358 / 286 / 397 / 317 ps | 571 / 434 / 622 / 485 ps | 480 / 319 / 508 / 368 ps | 468 / 314 / 496 / 365 ps |
-| slowest inner clock edge, 10..90 % | 54 ps | 70 ps | 60 ps | 52 ps |
-| fails | 0 | 0 | 0 | 0 |
+| figure | typ | slow | sf | sfc | typ, extracted | slow, extracted |
+|---|---|---|---|---|---|---|
+| run | `lattdice_write_typ` | `lattdice_write_slow` | `lattdice_write_sf` | `lattdice_write_sfc` | `lattdice_write_typ_ext` | `lattdice_write_slow_ext` |
+| D->Q rise / fall | 169 / 244 ps | 271 / 380 ps | 223 / 281 ps | 236 / 295 ps | 195 / 293 ps | 319 / 465 ps |
+| GATE->Q rise / fall | 216 / 274 ps | 342 / 429 ps | 281 / 329 ps | 293 / 345 ps | 270 / 337 ps | 437 / 539 ps |
+| Q slew rise / fall | 76 / 77 ps | 122 / 122 ps | 106 / 98 ps | 97 / 89 ps | 85 / 102 ps | 138 / 164 ps |
+| write settles, W1 / W2 / W3 / W4 | 356 / 286 / 393 / 316 ps | 568 / 435 / 617 / 483 ps | 478 / 319 / 505 / 368 ps | 466 / 315 / 493 / 365 ps | 523 / 383 / 573 / 425 ps | 853 / 598 / 918 / 670 ps |
+| slowest inner clock edge, 10..90 % | 55.9 ps | 71.9 ps | 66.8 ps | 56.4 ps | 72.5 ps | 97.7 ps |
+| fails | 0 | 0 | 0 | 0 | 0 | 0 |
 
-1. The slowest edge at slow is gn2's rise. Its 30 ps under the budget are for the layout's
-   wiring (section 1, MPA1).
-2. In the holds of `lattdice_write_slow` the p nodes at 1 stay at or above 0.808 V and the p
-   nodes at 0 at or below 0.048 V.
-3. At slow the writes settle 1.4 to 1.9 times as slowly as dimpl_latdice_1's. A p node
+1. On the schematic the slowest edge at slow is gn0's rise. The room under the limit was meant
+   for the layout's wiring (section 1, MPA1).
+2. The extracted write at slow passes the deck's limit of 100 ps on the inner clock edges,
+   and `lattdice_write_slow_ext` prints fails = 0. Its slowest edge is gn0's rise, 2.3 ps
+   under the limit, and gn2's rise is 3.5 ps under it. The other six edges take 82.5 to
+   95.3 ps. The extracted netlist gives gn0 4.2 fF of wiring capacitance, 1.66 fF of it to
+   GATE and gp0, and gn2 3.7 fF, 1.26 fF of it to GATE and gp2. GATE and gp fall while gn
+   rises, so gn0 rises against more coupling than gn2. The generator did not route wider
+   drivers in the present column order (section 1, MPA1 and MPB1).
+3. In the holds of `lattdice_write_slow` the p nodes at 1 stay at or above 0.809 V and the p
+   nodes at 0 at or below 0.049 V. In those of `lattdice_write_slow_ext` they stay at or above
+   0.623 V and at or below 0.053 V.
+4. At slow the writes settle 1.4 to 1.9 times as slowly as dimpl_latdice_1's. A p node
    follows its x node through an NMOS that passes a 1 only slowly near VDD - Vtn, and the
-   stacked pull-ups are about half as strong.
+   stacked pull-ups are about half as strong. The extracted netlist settles 1.4 to 1.5 times
+   as slowly as the schematic at slow.
+5. The write-margin deck writes on the extracted netlist at slow at the CDL sizes
+   (`lattdice_wmargin_slow_ext`, fails = 0). Its W1 is the write deck's W1, and its W2 and W3
+   settle in 676 and 932 ps.
 
 ## 4. Write margin (deck `lattdice_wmargin`)
 
@@ -138,8 +156,8 @@ and x2. Each sweep sets one pair of widths and keeps the others at their CDL siz
 
 | swept | corners | least that writes | W1 settles at 0.15 um |
 |---|---|---|---|
-| MTN1 = MTN2 | slow, sf, sfc | 0.15 um, the kit's least width, at every corner | 975 / 997 / 1233 ps |
-| MNI0 = MNI1 | sf, sfc | 0.15 um each at both corners | 1224 / 1348 ps |
+| MTN1 = MTN2 | slow, sf, sfc | 0.15 um, the kit's least width, at every corner | 972 / 995 / 1232 ps |
+| MNI0 = MNI1 | sf, sfc | 0.15 um each at both corners | 1222 / 1347 ps |
 
 Runs: `lattdice_wmargin_CORNER_mtn1_wW_mtn2_wW` and `lattdice_wmargin_CORNER_mni0_wW_mni1_wW`,
 and `lattdice_wmargin_{slow,sf,sfc}` at the CDL sizes. The pull-up stack is about half as
@@ -150,7 +168,9 @@ present widths set the write's speed, not whether it happens.
 
 Each idea was run with the hold deck at typ, slow and sf, either as a variant schematic in
 study/ (the run's suffix names it) or as width overrides on the cell's CDL. The table gives the
-higher of the two stored bits. The p node at 1 10 ns after the close is given at typ.
+higher of the two stored bits. The p node at 1 10 ns after the close is given at typ. These
+runs, the items below included, were made with the clock driver's stage 2 PMOS MPA2 and MPB2
+at 0.64 um and MPB1 at 1.00 um, before they were widened (section 1).
 
 | variant | run suffix | p at 1, 10 ns, typ | typ, 1 us / 10 ms | slow, 1 us / 10 ms | sf, 10 ms | fails (typ, slow) |
 |---|---|---|---|---|---|---|
@@ -195,11 +215,43 @@ higher of the two stored bits. The p node at 1 10 ns after the close is given at
 7. Clock driver. MPA1 = MPB1 at 0.64, 0.80 and 0.90 um gives gn rises of 106.6, 85.4 and
    76.5 ps at slow (`lattdice_write_slow_mpa1_w0p64_mpb1_w0p64` and the like).
 
-## 6. Not covered
+## 6. Liberty beside dimpl_latdice_1
 
-1. The layout, its extracted netlist and the Liberty. Every figure here is of the schematic.
-2. Strikes on the storage nodes, p nodes included: the injection study.
-3. The p node above VDD after a long write (section 2, item 5) against the kit's voltage
+The figures below are read from views/lib/dimpl_typ_1p20V_25C.lib and
+dimpl_slow_1p08V_125C.lib, written by `make lib` (`python -m dimpl char` on the extracted
+netlist). Delays and constraints are at the first index, 18.6 ps input slew and 1 fF load.
+dimpl_latdice_1's note, section 5, gives its figures beside sg13g2_dlhq_1 from the same files.
+
+| figure | typ, dimpl_lattdice_1 | typ, dimpl_latdice_1 | slow, dimpl_lattdice_1 | slow, dimpl_latdice_1 |
+|---|---|---|---|---|
+| D->Q rise / fall | 123 / 217 ps | 133 / 170 ps | 204 / 350 ps | 230 / 274 ps |
+| GATE->Q rise / fall | 206 / 261 ps | 175 / 183 ps | 341 / 425 ps | 301 / 296 ps |
+| setup, D rise / fall | 450 / 320 ps | 85 / 123 ps | 700 / 469 ps | 157 / 200 ps |
+| hold, D rise / fall | -8 / 31 ps | -32 / -65 ps | -22 / 45 ps | -70 / -113 ps |
+| least GATE pulse | 493 ps | 135 ps | 748 ps | 239 ps |
+| D capacitance | 6.61 fF | 4.29 fF | 6.47 fF | 4.14 fF |
+| GATE capacitance | 10.50 fF | 4.61 fF | 10.32 fF | 4.45 fF |
+| leakage, mean of the states | 222 nW | 411 pW | 9.11 uW | 2050 pW |
+
+1. Setup, hold and the least pulse also require every x and p node within 10 % of VDD of its
+   level with a long margin (the characteriser's settle criterion, for the nodes listed in
+   settle_nodes of the cell's .toml). A p node follows its x node through a block
+   transistor that passes a 1 slowly, so the TDICE latch needs 2.3 to 5.3 times the setup
+   and 3.1 to 3.7 times the least pulse of dimpl_latdice_1.
+2. The leakage of the four states with GATE low is the DC operating point, where the
+   floating p nodes sit at their settled level, as after a long hold (section 2). The two
+   states with GATE high leak 525 and 540 pW at typ.
+3. D reaches both input-inverter fingers, which stand beside TG1 and TG2 at the two halves of
+   the cell, and GATE both clock drivers, at the two ends. Their wiring and the wider
+   first stages (MPA1 1.00 um, MPB1 1.04 um) make the larger input capacitances.
+
+## 7. Not covered
+
+1. Strikes on the storage nodes, p nodes included: the injection study.
+2. The p node above VDD after a long write (section 2, item 5) against the kit's voltage
    limits for the thin oxide.
-4. The cold drift of the p nodes at 0 (section 2, item 4) at corners other than sfc.
-5. Local mismatch and the ff and fs corners.
+3. The cold drift of the p nodes at 0 (section 2, item 4) at corners other than sfc.
+4. Local mismatch and the ff and fs corners.
+5. The p nodes' settling is judged against a long-margin cycle whose own p nodes still creep
+   up while GATE is open, so the setup and pulse found depend on how long that cycle keeps
+   GATE high.
