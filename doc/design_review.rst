@@ -115,12 +115,14 @@ is the item of its report that judges the finding.
      - The characterisation row of the CI budget was about ten times too small.
      - high
      - As O2. The budget is a run count times measured seconds.
-     - Open. dimpl_latdice_1 takes 51 ngspice runs per corner. In ``.ci/run`` under
-       ``taskset -c 0,1`` they took 100.7 CPU s at typ and 100.5 CPU s at slow, 1.98 s per
-       run, against 100 CPU s per cell and corner (brief:char:cpu_budget). The same
-       ``make lib`` on 8 cores shared with other jobs took 129.4 and 122.1 CPU s. The block's
-       flow took 141 s of the flow's own step times in the same ``.ci/run``, and
-       ``make all`` 433 s, ``make test`` 316 s.
+     - Open. Each cell takes 51 ngspice runs per corner. In ``.ci/run`` under
+       ``taskset -c 0,1`` dimpl_latdice_1 took 110.3 CPU s at typ and 105.7 CPU s at slow,
+       and dimpl_lattdice_1 177.4 and 175.2 CPU s, against 100 CPU s per cell and corner
+       (brief:char:cpu_budget). Decks that run several transients each cut the runs to 23
+       per cell and corner, but one of them failed to converge on the present extracted
+       netlist of dimpl_lattdice_1 (timestep too small at x0), and they were not kept. In the
+       same ``.ci/run`` the block's flow took 271 s of the flow's own step times, ``make all``
+       673.5 s and ``make test`` 165.6 s.
    * - B2
      - The injection study needed 8 to 15 core-hours, more than an issue or a session.
      - medium
