@@ -348,3 +348,8 @@ The others in this list are weaknesses found by reasoning, not by a failing case
        and much of it runs along the row.
      - The block routes over it (``make block``), but the Metal2 left for the block above the
        cell is smaller than over the kit's cells.
+   * - benches/lattdice_wmargin.sp, the width sweeps
+     - W1 settles sooner with the writing devices at 0.15 um than at 0.18 um, 972 against
+       1035 ps for MTN1 = MTN2 at slow (``lattdice_wmargin_slow_mtn1_w0p15_mtn2_w0p15`` and
+       ``_w0p18_``), and the same order shows in every sweep.
+     - Not investigated. Every width writes, so the sweeps' verdict does not depend on it.
