@@ -1,38 +1,34 @@
 #!/bin/sh
-# Run one bench deck at one corner: one ngspice process, one thread, in its own folder
-# build/sim/RUN/ (nothing under benches/ or cells/ is written).
+# One bench deck at one corner, one ngspice process with one thread, in its own folder
+# build/sim/RUN/. Nothing under benches/ or cells/ is written.
 #
-# usage, from the project root:
-#   sh benches/sim.sh [--cell NAME] [--schematic FILE] [--extracted] [--out DIR]
-#                     DECK CORNER [DEVICE=W_UM ...]
-#     --cell NAME  the cell to simulate, cells/NAME/NAME.cdl (default dimpl_latdice_1); the
-#                  deck must include NAME.sp (latdice_* decks: dimpl_latdice_1, lattdice_*
-#                  decks: dimpl_lattdice_1)
-#     --schematic FILE  simulate FILE, a CDL that defines NAME, instead of the cell's CDL (the
-#                  study variants in cells/NAME/study/); RUN gets _FILE's name without .cdl
-#     --extracted  simulate build/extracted/NAME.spice (signoff extract: layout devices and
-#                  wiring capacitance) instead of the CDL; RUN ends in _ext; no width
-#                  overrides (its devices are X0, X1, ...)
-#     --out DIR    make the run folder in DIR instead of build/sim
-#     DECK         a deck in benches/, without .sp: latdice_write, latdice_wmargin,
-#                  lattdice_write, lattdice_wmargin, lattdice_hold
-#     CORNER       typ  mos_tt 1.20 V  25 C   (Liberty corner)
-#                  slow mos_ss 1.08 V 125 C   (Liberty corner)
-#                  sf   mos_sf 1.08 V 125 C   (write-ratio check: slow NMOS, fast PMOS)
-#                  sfc  mos_sf 1.08 V -40 C   (the same, cold)
-#     DEVICE=W_UM[:NG]  total width (and optionally finger count) of one device of the CDL,
-#                  by its name there (MTN1=0.30, MNI0=0.50, MNI0=1.00:2), in the run's copy
-#                  of the cell; the CDL itself is never changed
-#   RUN = DECK_CORNER, then _ext or the schematic's name, then _device_wW[_ngN] for each
-#   override (e.g. latdice_wmargin_slow_mtn1_w0p30, lattdice_hold_typ_probe)
-#
-# The folder gets: the kit's .spiceinit (it loads the PSP OSDI models; it needs PDK_ROOT and
-# PDK), run.inc (corner library, vdd, temperature), a copy of the deck, and the cell's CDL
-# with every device called as a subcircuit (X): the kit defines sg13_lv_nmos and
-# sg13_lv_pmos as subcircuits, which ngspice reaches only through X (the kit's own stdcell
-# SPICE does the same; its CDL keeps M for LVS). The extracted netlist already calls X.
-# Every deck prints a line fails = N; a run whose log has none stops with exit 1.
+# The kit defines sg13_lv_nmos and sg13_lv_pmos as subcircuits, which ngspice reaches only
+# through X, so the run's copy of the CDL calls every device as X (the kit's own stdcell
+# SPICE does the same, its CDL keeps M for LVS). The extracted netlist already calls X.
+# The kit's .spiceinit loads the PSP OSDI models and needs PDK_ROOT and PDK.
 set -eu
+
+usage() {
+  cat >&2 <<'END'
+usage, from the project root:
+  sh benches/sim.sh [--cell NAME] [--schematic FILE] [--extracted] [--out DIR]
+                    DECK CORNER [DEVICE=W_UM[:NG] ...]
+    --cell NAME       simulate cells/NAME/NAME.cdl (default dimpl_latdice_1); the deck must
+                      include NAME.sp
+    --schematic FILE  simulate FILE, a CDL that defines NAME (the study variants in
+                      cells/NAME/study/); RUN gets FILE's name without .cdl
+    --extracted       simulate build/extracted/NAME.spice, from signoff extract; RUN ends in
+                      _ext; no width overrides
+    --out DIR         make the run folder in DIR instead of build/sim
+    DECK              a deck in benches/, without .sp
+    CORNER            typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C),
+                      sf (mos_sf, 1.08 V, 125 C) or sfc (mos_sf, 1.08 V, -40 C)
+    DEVICE=W_UM[:NG]  total width, and optionally fingers, of one CDL device in the run's copy
+  RUN is DECK_CORNER, then _ext or the schematic's name, then _device_wW[_ngN] per override.
+  Every deck prints a line fails = N, and a run whose log has none exits 1.
+END
+  exit 2
+}
 
 cell=dimpl_latdice_1
 schematic=
@@ -53,7 +49,7 @@ while :; do
     *) break ;;
   esac
 done
-[ $# -ge 2 ] || { echo "usage: sh benches/sim.sh [options] DECK CORNER [DEVICE=W_UM ...]" >&2; exit 2; }
+[ $# -ge 2 ] || usage
 deck=$1
 corner=$2
 shift 2

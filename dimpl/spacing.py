@@ -306,9 +306,9 @@ def measure(cell, gds, cdl):
                     [d for node in nodes for d in drains[node]], schematic_names(circuit, xref))
 
 
-def spice_devices(path, cell):
-    """[(model, drain, gate, source)] of the kit MOS devices of subcircuit `cell` in a SPICE file,
-    nets in lower case."""
+def subcircuits(path):
+    """{subcircuit name in lower case: [(model, drain, gate, source)]} of the kit MOS devices
+    in a SPICE file, nets in lower case."""
     path = Path(path)
     if not path.is_file():
         raise SpacingError(f"no extracted netlist at {path}")
@@ -319,20 +319,17 @@ def spice_devices(path, cell):
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
-    devices, inside, seen = [], False, False
+    found, devices = {}, None
     for line in lines:
         words = [word for word in line.split() if "=" not in word]
         head = words[0].lower() if words else ""
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell.lower()
-            seen = seen or inside
+        if head == ".subckt" and len(words) > 1:
+            devices = found.setdefault(words[1].lower(), [])
         elif head == ".ends":
-            inside = False
-        elif inside and len(words) >= 6 and MOS_MODEL.match(words[-1]):
+            devices = None
+        elif devices is not None and len(words) >= 6 and MOS_MODEL.match(words[-1]):
             devices.append((words[-1].lower(), *(word.lower() for word in words[1:4])))
-    if not seen:
-        raise SpacingError(f"{path} holds no subcircuit {cell}")
-    return devices
+    return found
 
 
 def neighbours(devices, node):
@@ -345,10 +342,10 @@ def neighbours(devices, node):
     return found
 
 
-def check_extracted(path, measured):
+def check_extracted(netlists, measured):
     """The devices around each storage node agree with the netlist that signoff extracted and
     named through its own lvs, so both name the same nets."""
-    theirs = spice_devices(path, measured.cell)
+    path, theirs = extracted_devices(netlists, measured.cell)
     for node in measured.nodes:
         own, other = neighbours(measured.devices, node.lower()), neighbours(theirs, node.lower())
         if own != other:
@@ -410,14 +407,12 @@ def table_text(measured, command):
     return "\n".join(lines) + "\n"
 
 
-def netlist_of(netlists, cell):
-    """The first of the netlists that defines the cell's subcircuit."""
-    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}(\s|$)", re.IGNORECASE | re.MULTILINE)
+def extracted_devices(netlists, cell):
+    """(path, devices) of the cell in the first of the netlists that defines it."""
     for path in netlists:
-        if not Path(path).is_file():
-            raise SpacingError(f"no extracted netlist at {path}")
-        if pattern.search(Path(path).read_text(errors="replace")):
-            return path
+        found = subcircuits(path)
+        if cell.lower() in found:
+            return path, found[cell.lower()]
     raise SpacingError(f"none of the netlists {' '.join(map(str, netlists))} holds a subcircuit {cell}")
 
 
@@ -426,7 +421,7 @@ def run(config, out, cells, netlists, command):
     for cell in cells or project.cells(config):
         measured = measure(cell, project.layout_path(cell, config), project.schematic_path(cell, config))
         if netlists:
-            check_extracted(netlist_of(netlists, cell), measured)
+            check_extracted(netlists, measured)
         results.append(measured)
     for measured in results:
         path = Path(out) / f"{measured.cell}.md"

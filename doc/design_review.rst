@@ -117,7 +117,8 @@ is the item of its report that judges the finding.
      - As O2. The budget is a run count times measured seconds.
      - Open. Each cell takes 51 ngspice runs per corner. In ``.ci/run`` under
        ``taskset -c 0,1`` dimpl_latdice_1 took 110.3 CPU s at typ and 105.7 CPU s at slow,
-       and dimpl_lattdice_1 177.4 and 175.2 CPU s, against 100 CPU s per cell and corner
+       and dimpl_lattdice_1 177.4 and 175.2 CPU s (a second run: 101.8, 100.8, 171.0 and
+       156.5 CPU s), against 100 CPU s per cell and corner
        (brief:char:cpu_budget). Decks that run several transients each cut the runs to 23
        per cell and corner, but one of them failed to converge on the present extracted
        netlist of dimpl_lattdice_1 (timestep too small at x0), and they were not kept. In the

@@ -132,10 +132,11 @@ def criteria(settling=()):
                                (latches.PUSH_OUT, latches.GLITCH, latches.SETTLE_TOLERANCE))
     settle = ""
     if settling:
-        settle = (f" For the cells with settle nodes ({', '.join(settling)}), setup, hold and "
-                  "the pulse width also require each settle node within "
-                  f"{tolerance} of VDD of its level at the same time after GATE falls in a "
-                  "long-margin cycle that stores the same level.")
+        settle = (f" For the cells with settle nodes ({', '.join(settling)}), setup and the "
+                  f"pulse width also require each settle node within {tolerance} of VDD of its "
+                  "level at the same time after GATE falls in a long-margin cycle that stores "
+                  "the same level, and hold requires each within that of its level after the "
+                  "same D edge at a long hold margin.")
     return ("From the extracted netlist, driven by straight ramps. Delays run from the input's "
             "50 % to the output's 50 %, slews from 20 to 80 %. Setup is the least margin of D "
             "before GATE falls at which Q takes the new D and the D-to-Q delay is at most "

@@ -265,8 +265,9 @@ class Outcome:
 
 @dataclass
 class Reference:
-    """The long-margin cycle that stores one level: its delay from the edge under test, and
-    each settle node's trace from the closing GATE edge to the judging time."""
+    """A long-margin cycle: its delay from the edge under test (None for a hold reference),
+    and each settle node's trace from the closing GATE edge to the judging time, or its one
+    level for a hold reference."""
     delay: float
     after: np.ndarray = None
     levels: dict = field(default_factory=dict)
@@ -321,7 +322,7 @@ def hold_reference(waves, vdd, result, level, what):
 
 def settled(result, vdd, reference):
     """Every settle node within SETTLE_TOLERANCE of VDD of the reference's level at the same
-    time after the close."""
+    time after the close (a hold reference has one level)."""
     return all(abs(level - reference.level(node, result.after)) <= SETTLE_TOLERANCE * vdd
                for node, level in result.nodes.items())
 
