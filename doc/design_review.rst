@@ -268,6 +268,23 @@ is the item of its report that judges the finding.
      - That order is dropped. The present order's block takes the flow's usual time
        (``make block``).
      - signoff run, check routed, on the block that ``make block`` routes in CI.
+   * - T5
+     - A p node of dimpl_lattdice_1 that holds a 1 keeps rising through its block transistor
+       while GATE is high, from 0.763 V just before a close that follows a write by a few
+       nanoseconds to 1.102 V at the operating point, at typ (doc/study/lattdice_risk.md). The
+       higher it stands, the later the next write turns its PMOS on. The delay runs started
+       each GATE->Q arc a few nanoseconds after a write, and signoff's arcs check found Q's
+       slew after GATE rises 5.2 % (typ) and 6.7 % (slow) under its own simulation at
+       329.4 ps and 1 fF, and the falling slew 6.0 % under at slow, 18.6 ps and 23.4 fF.
+     - medium
+     - Each output arc is the first write of its own transient, which starts from the
+       operating point with GATE high, as after a long transparent phase. The Liberty
+       header says so. The five loads of one input slew share a deck of 20 transients. The
+       figures of dimpl_latdice_1 moved by at most 0.4 %.
+     - signoff run, check arcs, items slew/GATE-Q of dimpl_lattdice_1 at both corners.
+       test_char.py::test_each_output_arc_is_the_first_write_of_its_own_transient,
+       ::test_a_deck_of_several_transients_sets_each_one_up and
+       ::test_a_run_that_writes_one_of_two_outputs_fails.
 
 Figures
 -------

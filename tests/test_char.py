@@ -10,7 +10,7 @@ from liberty.parser import parse_liberty
 
 from dimpl.char import command, library, main
 from dimpl.char import latch as latches
-from dimpl.char.decks import CharError, Corner, Stimulus, kit_corner, kit_root
+from dimpl.char.decks import CharError, Corner, Stimulus, kit_corner, kit_root, transients
 from dimpl.char.runs import Run, Waves, execute, read_waves
 from dimpl.char.search import Search, least_passing
 
@@ -37,7 +37,7 @@ def light_run(tmp_path_factory):
         corner = kit_corner("ihp-sg13g2", TYP)
         work = latches.Characterisation(latch, corner, extracted(),
                                         tmp_path_factory.mktemp("char"))
-        job = next(job for job in work.first_jobs() if job.run.folder.name == "delay_slew1_load0")
+        job = next(job for job in work.first_jobs() if job.run.folder.name == "delay_slew1")
         job.read(execute(job.run))
     finally:
         os.chdir(cwd)
@@ -433,6 +433,49 @@ def test_a_run_without_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CharError, match="ngspice is not on PATH"):
         execute(Run(tmp_path / "run", "* nothing\n.end\n"))
+
+
+def test_each_output_arc_is_the_first_write_of_its_own_transient():
+    latch = latches.Latch("cell", ["D", "GATE", "Q", "VDD", "VSS"], "D", "GATE", "Q")
+    slew = latches.SLEWS[2]
+    for full in (True, False):
+        arcs = []
+        for stimulus, events, end in latches.delay_stimulus(latch, VDD, slew, 1e-15, full):
+            assert stimulus.start["GATE"] == 1 and events[-1].end < end
+            first = next(event for event in events if event.switches)
+            assert first.name in ("data_q", "enable_q")
+            # GATE never opens again before the arc, which would move the p nodes
+            before = events[:events.index(first)]
+            assert not any(event.pin == "GATE" and event.rising for event in before)
+            arcs += [(event.name, event.q) for event in events if event.name.endswith("_q")]
+            for event in events:
+                ramp = next(ramp for at, ramp, _ in stimulus.edges[event.pin] if at == event.at)
+                wanted = slew if event.name else latches.QUICK_SLEW
+                assert ramp == pytest.approx(wanted / 0.6)
+        assert sorted(arcs) == [("data_q", 0), ("data_q", 1), ("enable_q", 0), ("enable_q", 1)]
+
+
+def test_a_deck_of_several_transients_sets_each_one_up():
+    corner = kit_corner("ihp-sg13g2", TYP)
+    ports = ["D", "GATE", "Q", "VDD", "VSS"]
+    parts = [(f"part{k}.txt", Stimulus(VDD, {"D": k, "GATE": 1}, load), 1e-9)
+             for k, load in enumerate((1e-15, 2e-15))]
+    deck = transients("t", corner, "cell.spice", "cell", ports, parts, ["v(q)"])
+    lines = deck.splitlines()
+    assert "vd d 0 pwl(0.000000e+00 0)" in lines
+    assert lines.index("alter @vd[pwl] = [ 0.000000e+00 1.2 ]") < lines.index("wrdata part1.txt v(q)")
+    assert "alter cload = 2.000000e-15" in lines
+    assert sum(line.startswith("tran ") for line in lines) == 2
+    other = [parts[0], ("part2.txt", Stimulus(VDD, {"D": 0}, 1e-15), 1e-9)]
+    with pytest.raises(CharError, match="part2.txt drives other pins"):
+        transients("t", corner, "cell.spice", "cell", ports, other, ["v(q)"])
+
+
+def test_a_run_that_writes_one_of_two_outputs_fails(tmp_path):
+    deck = ("* one of two\nv1 a 0 1\nr1 a 0 1k\n.control\nset wr_singlescale\n"
+            "set wr_vecnames\ntran 1n 10n\nwrdata first.txt v(a)\nquit 0\n.endc\n.end\n")
+    with pytest.raises(CharError, match=f"{tmp_path / 'run'}: ngspice wrote no second.txt"):
+        execute(Run(tmp_path / "run", deck, ("first.txt", "second.txt")))
 
 
 def stand_in_result():

@@ -138,7 +138,9 @@ def criteria(settling=()):
                   "the same level, and hold requires each within that of its level after the "
                   "same D edge at a long hold margin.")
     return ("From the extracted netlist, driven by straight ramps. Delays run from the input's "
-            "50 % to the output's 50 %, slews from 20 to 80 %. Setup is the least margin of D "
+            "50 % to the output's 50 %, slews from 20 to 80 %. Each delay and slew is that of "
+            "the first write after the operating point with GATE high, the state after a long "
+            "transparent phase. Setup is the least margin of D "
             "before GATE falls at which Q takes the new D and the D-to-Q delay is at most "
             f"{push} over its value at a long margin. Hold is the least margin of D after GATE "
             "falls, negative if before it, at which Q keeps the stored value and moves by at most "

@@ -127,32 +127,44 @@ def header(corner, netlist, options=OPTIONS):
 
 
 def transient(title, corner, netlist, cell, ports, stimulus, end, probes, options=OPTIONS):
-    """A deck that runs one transient to `end` and writes the probes to waves.txt.
+    """A deck that runs one transient to `end` and writes the probes to waves.txt."""
+    return transients(title, corner, netlist, cell, ports, [("waves.txt", stimulus, end)], probes,
+                      options)
+
+
+def transients(title, corner, netlist, cell, ports, parts, probes, options=OPTIONS):
+    """A deck that runs a transient for each (file, stimulus, end) of parts and writes the
+    probes to its file. Each transient starts from the operating point at its stimulus's
+    start levels. All stimuli drive the same pins.
 
     The ports come in .subckt order, and each is a stimulus pin, the loaded output, VDD or
     VSS.
     """
     nodes = {port: port.lower() for port in ports}
     nodes["VSS"] = "0"
+    first = parts[0][1]
     lines = [f"* {title}", *header(corner, netlist, options),
              f"xdut {' '.join(nodes[port] for port in ports)} {cell}",
              f"vvdd vdd 0 {corner.vdd}"]
-    for pin in stimulus.start:
-        lines.append(pwl(f"v{pin.lower()}", pin.lower(), stimulus.points(pin)))
-    output = output_port(ports, stimulus.start)
-    lines.append(f"cload {output.lower()} 0 {stimulus.load:.6e}")
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        f"tran {STEP:.6e} {end:.6e} 0 {min(MAX_STEP, end / 50):.6e}",
-        f"wrdata waves.txt {' '.join(probes)}",
-        "quit 0",
-        ".endc",
-        ".end",
-    ]
+    for pin in first.start:
+        lines.append(pwl(f"v{pin.lower()}", pin.lower(), first.points(pin)))
+    output = output_port(ports, first.start)
+    lines.append(f"cload {output.lower()} 0 {first.load:.6e}")
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "set numdgt=12"]
+    for k, (name, stimulus, end) in enumerate(parts):
+        if set(stimulus.start) != set(first.start):
+            raise CharError(f"{title}: the transient of {name} drives other pins")
+        if k:
+            # the previous transient's vectors go, so that memory stays flat
+            lines.append("destroy all")
+            for pin in stimulus.start:
+                pairs = " ".join(f"{time:.6e} {volts:.6g}" for time, volts in stimulus.points(pin))
+                lines.append(f"alter @v{pin.lower()}[pwl] = [ {pairs} ]")
+            lines.append(f"alter cload = {stimulus.load:.6e}")
+        lines += [f"tran {STEP:.6e} {end:.6e} 0 {min(MAX_STEP, end / 50):.6e}",
+                  f"wrdata {name} {' '.join(probes)}"]
+    lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

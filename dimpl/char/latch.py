@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from dimpl.char.decks import (OPTIONS, SEARCH_OPTIONS, SLEW_SHARE, CharError, Stimulus,
-                              states_operating_point, transient)
+                              states_operating_point, transient, transients)
 from dimpl.char.runs import Run
 from dimpl.char.search import Search
 
@@ -91,20 +91,25 @@ class Event:
     values: dict = field(default_factory=dict)
 
 
-def delay_sequence(latch, full):
-    """(pin, name) of each edge from D=0, GATE=1 with Q=0. Every sequence makes each output
-    arc once. A full one also makes each input edge that leaves Q alone, in the states that
-    the input power tables name."""
+def delay_transients(latch, full):
+    """Each transient of a delay point as D's level at its start, with GATE open, and its
+    edges as (pin, name); an unnamed edge only sets a state up.
+
+    A transient starts from the operating point, which is the latch after a long transparent
+    phase. A p node of an F-DICE latch that holds a 1 keeps rising through its block
+    transistor for microseconds, and where it stands when the next write comes decides how
+    soon that write turns its PMOS on. From the operating point it stands highest and the
+    write is slowest, so every output arc is the first write of its own transient. A full
+    point also makes each input edge that leaves Q alone, in the states that the input power
+    tables name.
+    """
     data, enable = latch.data, latch.enable
-    if not full:
-        return [(data, "data_q"), (data, "data_q"), (enable, ""), (data, ""), (enable, "enable_q"),
-                (enable, ""), (data, ""), (enable, "enable_q")]
+    hold = "data_hold" if full else ""
     return [
-        (data, "data_q"), (data, "data_q"),
-        (enable, "enable_low"), (enable, "enable_low"), (enable, ""),
-        (data, "data_hold"), (enable, "enable_q"),
-        (enable, "enable_high"), (enable, "enable_high"), (enable, ""),
-        (data, "data_hold"), (enable, "enable_q"),
+        (0, [(data, "data_q")] + ([(enable, "enable_high")] * 2 if full else [])),
+        (1, [(data, "data_q")] + ([(enable, "enable_low")] * 2 if full else [])),
+        (0, [(enable, ""), (data, hold), (enable, "enable_q")]),
+        (1, [(enable, ""), (data, hold), (enable, "enable_q")]),
     ]
 
 
@@ -113,22 +118,27 @@ def settle(load):
 
 
 def delay_stimulus(latch, vdd, slew, load, full):
-    """The edges of a delay run, each followed by time to settle, and their events."""
-    stimulus = Stimulus(vdd, {latch.data: 0, latch.enable: 1}, load)
-    ramp = slew / SLEW_SHARE
-    events, q = [], 0
-    at = 0.2e-9 + ramp / 2
-    for pin, name in delay_sequence(latch, full):
-        stimulus.edge(pin, slew, at)
-        after = stimulus.level[latch.data] if stimulus.level[latch.enable] else q
-        events.append(Event(pin, bool(stimulus.level[pin]), at, at - ramp / 2 - GUARD, name,
-                            after, after != q))
-        q = after
-        at += ramp + (settle(load) if events[-1].switches else SETTLE)
-    for event, following in zip(events, events[1:]):
-        event.end = following.start
-    events[-1].end = at - ramp / 2
-    return stimulus, events
+    """The transients of a delay point as (stimulus, events, end): the edges, each followed
+    by time to settle, and their events."""
+    parts = []
+    for level, edges in delay_transients(latch, full):
+        stimulus = Stimulus(vdd, {latch.data: level, latch.enable: 1}, load)
+        events, q, at = [], level, 0.2e-9
+        for pin, name in edges:
+            edge = slew if name else QUICK_SLEW
+            ramp = edge / SLEW_SHARE
+            at += ramp / 2
+            stimulus.edge(pin, edge, at)
+            after = stimulus.level[latch.data] if stimulus.level[latch.enable] else q
+            events.append(Event(pin, bool(stimulus.level[pin]), at, at - ramp / 2 - GUARD, name,
+                                after, after != q))
+            q = after
+            at += ramp / 2 + (settle(load) if events[-1].switches else SETTLE)
+        for event, following in zip(events, events[1:]):
+            event.end = following.start
+        events[-1].end = at
+        parts.append((stimulus, events, at + GUARD))
+    return parts
 
 
 def measure_events(waves, latch, vdd, load, events):
@@ -552,11 +562,19 @@ class Characterisation:
         """Delay runs, the walk through the leakage states, and a train for each point."""
         jobs, vdd = [], self.corner.vdd
         for i, slew in enumerate(SLEWS):
+            parts, points = [], []
             for j, load in enumerate(LOADS):
-                stimulus, events = delay_stimulus(self.latch, vdd, slew, load, full=j == 0)
-                name = f"delay_slew{i}_load{j}"
-                run = Run(self.folder / name, self.deck(name, stimulus, events[-1].end))
-                jobs.append(Job(run, self.reader_of_delays(i, j, load, events)))
+                made = delay_stimulus(self.latch, vdd, slew, load, full=j == 0)
+                names = [f"load{j}_{k}.txt" for k in range(len(made))]
+                parts += [(name, stimulus, end) for name, (stimulus, _, end) in zip(names, made)]
+                points.append((j, load, [(name, events)
+                                         for name, (_, events, _) in zip(names, made)]))
+            name = f"delay_slew{i}"
+            deck = transients(f"{self.latch.name} {name} at {self.corner.name}", self.corner,
+                              self.netlist, self.latch.name, self.latch.ports, parts,
+                              self.latch.probes)
+            run = Run(self.folder / name, deck, tuple(name for name, _, _ in parts))
+            jobs.append(Job(run, self.reader_of_delays(i, points)))
         stimulus, self.leakage_levels, ends, end = leakage_stimulus(self.latch, vdd)
         probes = self.latch.probes + [f"v(xdut.{net})" for net in self.latch.nets]
         run = Run(self.folder / "leakage_states",
@@ -595,9 +613,13 @@ class Characterisation:
                 results = results[len(point_trials):]
         return Job(run, read)
 
-    def reader_of_delays(self, i, j, load, events):
+    def reader_of_delays(self, i, points):
+        """Reads each load's transients into the events of point (i, load's index)."""
         def read(run):
-            self.events[i, j] = measure_events(run.waves, self.latch, self.corner.vdd, load, events)
+            for j, load, parts in points:
+                self.events[i, j] = [event for name, events in parts
+                                     for event in measure_events(run.every[name], self.latch,
+                                                                 self.corner.vdd, load, events)]
         return read
 
     def reader_of_states(self, ends):
@@ -616,7 +638,7 @@ class Characterisation:
         deck = states_operating_point(f"{self.latch.name} leakage at {self.corner.name}",
                                       self.corner, self.netlist, self.latch.name,
                                       self.latch.ports, self.leakage_levels, self.nodesets)
-        return Job(Run(self.folder / "leakage", deck, writes_waves=False), self.read_leakage)
+        return Job(Run(self.folder / "leakage", deck, outputs=()), self.read_leakage)
 
     def read_leakage(self, run):
         vdd, output = self.corner.vdd, self.latch.output.lower()

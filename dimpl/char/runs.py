@@ -20,14 +20,17 @@ VALUE = re.compile(r"^\s*([a-z][\w().]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s
 
 @dataclass
 class Run:
-    """A deck and its folder; a run either writes waves.txt or prints its values."""
+    """A deck and its folder. A run writes the files of outputs, each with the waves of one
+    transient, or only prints its values. waves is the first output's, and every holds each
+    output's by file name."""
     folder: Path
     deck: str
-    writes_waves: bool = True
+    outputs: tuple = (WAVES,)
     seconds: float = 0.0
     cpu: float = 0.0
     text: str = ""
     waves: "Waves" = field(default=None, repr=False)
+    every: dict = field(default_factory=dict, repr=False)
     values: dict = field(default_factory=dict, repr=False)
 
 
@@ -89,21 +92,24 @@ class Waves:
         return float(values.max() if highest else values.min())
 
 
-def read_waves(folder):
-    path = Path(folder) / WAVES
+def read_waves(folder, name=WAVES):
+    """The Waves of one output file. Its errors name the folder, and the file too when it is
+    not waves.txt."""
+    path = Path(folder) / name
+    where = folder if name == WAVES else path
     if not path.is_file():
-        raise CharError(f"{folder}: ngspice wrote no {WAVES}")
+        raise CharError(f"{folder}: ngspice wrote no {name}")
     lines = path.read_text().splitlines()
     if len(lines) < 3:
-        raise CharError(f"{folder}: {WAVES} holds no data")
+        raise CharError(f"{folder}: {name} holds no data")
     names = lines[0].split()
     try:
         data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
     except ValueError as error:
-        raise CharError(f"{folder}: cannot read {WAVES}: {error}") from None
+        raise CharError(f"{folder}: cannot read {name}: {error}") from None
     if data.ndim != 2 or data.shape[1] != len(names) or not np.isfinite(data).all():
-        raise CharError(f"{folder}: {WAVES} has rows that do not match its {len(names)} names")
-    return Waves(folder, names, data.T)
+        raise CharError(f"{folder}: {name} has rows that do not match its {len(names)} names")
+    return Waves(where, names, data.T)
 
 
 def execute(run):
@@ -130,8 +136,9 @@ def execute(run):
               if line.strip().lower().startswith(FAILED)]
     if code != 0 or errors:
         raise CharError(f"{folder}: ngspice failed: {errors[0] if errors else f'exit {code}'}")
-    if run.writes_waves:
-        run.waves = read_waves(folder)
+    run.every = {name: read_waves(folder, name) for name in run.outputs}
+    if run.outputs:
+        run.waves = run.every[run.outputs[0]]
     for line in run.text.splitlines():
         found = VALUE.match(line)
         if found:

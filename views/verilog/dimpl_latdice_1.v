@@ -28,8 +28,8 @@ module dimpl_latdice_1 (Q, D, GATE);
   buf (Q, stored);
 
   specify
-    (D => Q) = (0.133011, 0.169878);
-    (posedge GATE => (Q +: D)) = (0.17546, 0.183365);
+    (D => Q) = (0.133006, 0.16988);
+    (posedge GATE => (Q +: D)) = (0.175417, 0.18337);
     $setuphold (negedge GATE, posedge D, 0.0845938, -0.0316992, notifier, , , delayed_GATE, delayed_D);
     $setuphold (negedge GATE, negedge D, 0.123063, -0.0653594, notifier, , , delayed_GATE, delayed_D);
     $width (posedge GATE, 0.135038, 0, notifier);

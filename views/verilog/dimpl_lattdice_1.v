@@ -28,8 +28,8 @@ module dimpl_lattdice_1 (Q, D, GATE);
   buf (Q, stored);
 
   specify
-    (D => Q) = (0.122581, 0.21685);
-    (posedge GATE => (Q +: D)) = (0.206345, 0.260947);
+    (D => Q) = (0.122577, 0.217201);
+    (posedge GATE => (Q +: D)) = (0.207284, 0.261008);
     $setuphold (negedge GATE, posedge D, 0.450047, -0.00765625, notifier, , , delayed_GATE, delayed_D);
     $setuphold (negedge GATE, negedge D, 0.320215, 0.0308125, notifier, , , delayed_GATE, delayed_D);
     $width (posedge GATE, 0.493406, 0, notifier);

@@ -224,13 +224,13 @@ dimpl_latdice_1's note, section 5, gives its figures beside sg13g2_dlhq_1 from t
 
 | figure | typ, dimpl_lattdice_1 | typ, dimpl_latdice_1 | slow, dimpl_lattdice_1 | slow, dimpl_latdice_1 |
 |---|---|---|---|---|
-| D->Q rise / fall | 123 / 217 ps | 133 / 170 ps | 204 / 350 ps | 230 / 274 ps |
-| GATE->Q rise / fall | 206 / 261 ps | 175 / 183 ps | 341 / 425 ps | 301 / 296 ps |
+| D->Q rise / fall | 123 / 217 ps | 133 / 170 ps | 204 / 351 ps | 230 / 274 ps |
+| GATE->Q rise / fall | 207 / 261 ps | 175 / 183 ps | 344 / 425 ps | 301 / 296 ps |
 | setup, D rise / fall | 450 / 320 ps | 85 / 123 ps | 700 / 469 ps | 157 / 200 ps |
 | hold, D rise / fall | -8 / 31 ps | -32 / -65 ps | -22 / 45 ps | -70 / -113 ps |
 | least GATE pulse | 493 ps | 135 ps | 748 ps | 239 ps |
 | D capacitance | 6.61 fF | 4.29 fF | 6.47 fF | 4.14 fF |
-| GATE capacitance | 10.50 fF | 4.61 fF | 10.32 fF | 4.45 fF |
+| GATE capacitance | 10.52 fF | 4.61 fF | 10.33 fF | 4.45 fF |
 | leakage, mean of the states | 222 nW | 411 pW | 9.11 uW | 2050 pW |
 
 1. Setup, hold and the least pulse also require every x and p node within 10 % of VDD of its
@@ -244,6 +244,11 @@ dimpl_latdice_1's note, section 5, gives its figures beside sg13g2_dlhq_1 from t
 3. D reaches both input-inverter fingers, which stand beside TG1 and TG2 at the two halves of
    the cell, and GATE both clock drivers, at the two ends. Their wiring and the wider
    first stages (MPA1 1.00 um, MPB1 1.04 um) make the larger input capacitances.
+4. Each delay and slew is that of the first write after the operating point with GATE
+   high, the latch after a long transparent phase. A p node at 1 then stands at its
+   highest (section 2), and the write that turns it is slowest. Delay runs that started a
+   few nanoseconds after a write gave Q's slew after GATE rises 5 to 7 % under signoff's
+   simulation at three table points (design review, row T5).
 
 ## 7. Not covered
 
