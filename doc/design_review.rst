@@ -38,7 +38,7 @@ is the item of its report that judges the finding.
      - high
      - 5 x 5 delay and 3 x 3 constraint grids, one edge-train run per point and a short fixed
        bisection. Seconds per run are measured before the grids are fixed.
-     - Open. dimpl_latdice_1 is characterised in 51 runs per corner, 25 of them for the 5 x 5
+     - Open. Each cell is characterised in 31 runs per corner, 5 of them for the 5 x 5
        tables. The CPU seconds are under B1.
    * - O3
      - A fault build imported the installed dimpl, so the patched copy built an unchanged GDS.
@@ -115,15 +115,14 @@ is the item of its report that judges the finding.
      - The characterisation row of the CI budget was about ten times too small.
      - high
      - As O2. The budget is a run count times measured seconds.
-     - Open. Each cell takes 51 ngspice runs per corner. In ``.ci/run`` under
-       ``taskset -c 0,1`` dimpl_latdice_1 took 110.3 CPU s at typ and 105.7 CPU s at slow,
-       and dimpl_lattdice_1 177.4 and 175.2 CPU s (a second run: 101.8, 100.8, 171.0 and
-       156.5 CPU s), against 100 CPU s per cell and corner
-       (brief:char:cpu_budget). Decks that run several transients each cut the runs to 23
-       per cell and corner, but one of them failed to converge on the present extracted
-       netlist of dimpl_lattdice_1 (timestep too small at x0), and they were not kept. In the
-       same ``.ci/run`` the block's flow took 271 s of the flow's own step times, ``make all``
-       673.5 s and ``make test`` 165.6 s.
+     - Open. Each cell takes 31 ngspice runs per corner: a deck of 20 transients for each
+       input slew of the delay tables (row T5), the walk through the leakage states and its
+       operating point, a train for each of the 12 constraint points, and 6 bisection rounds
+       of two decks each. In ``.ci/run`` of commit b61dd56 under ``taskset -c 0,1``
+       dimpl_latdice_1 took 108.0 CPU s at typ and 100.0 CPU s at slow, and dimpl_lattdice_1
+       166.2 and 172.3 CPU s, against 100 CPU s per cell and corner
+       (brief:char:cpu_budget). In the same run ``make all`` took 623.1 s and ``make test``
+       166.8 s.
    * - B2
      - The injection study needed 8 to 15 core-hours, more than an issue or a session.
      - medium
