@@ -155,8 +155,10 @@ is the item of its report that judges the finding.
      - A pair joined by one transistor's channel is reported with its distances and critical
        charge and is not bounded.
      - test_spacing.py::test_joined_pair_is_reported_and_not_bounded and
-       ::test_no_bounded_pair_fails. No F-DICE cell is drawn yet, so no measured pair is
-       joined.
+       ::test_no_bounded_pair_fails. In dimpl_lattdice_1 the four pairs x(i-1) pi, joined by
+       MB0 to MB3, stand 0.589 um apart centre to centre where both are n+ at 1, and the
+       bench spacing of signoff run reports them with "joined by" and leaves them out of
+       pair_spacing.
    * - R2
      - CI ran over 60 minutes once the library existed: slow characterisation, 60 s cell
        builds and faults that rebuild the whole library.
