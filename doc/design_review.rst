@@ -367,6 +367,15 @@ The others in this list are weaknesses found by reasoning, not by a failing case
        and much of it runs along the row.
      - The block routes over it (``make block``), but the Metal2 left for the block above the
        cell is smaller than over the kit's cells.
+   * - dimpl/char/latch.py, the trains of dimpl_lattdice_1
+     - The constraints of dimpl_lattdice_1 depend on what ran before them in the same
+       transient. With the trains of six points in one deck instead of one each (a
+       characterisation at typ and slow, not kept), its hold of D fall at slow moved by 3.0 %
+       at one point, its setup of D rise by up to 1.7 % and its least pulse by up to 1.0 %.
+       dimpl_latdice_1's tables did not change.
+     - A p node keeps the level that the last writes and closes left it, and the settle
+       criterion compares it with a long-margin cycle of the same train. Each train runs in
+       its own deck from the operating point, so the figures repeat from run to run.
    * - benches/lattdice_wmargin.sp, the width sweeps
      - W1 settles sooner with the writing devices at 0.15 um than at 0.18 um, 972 against
        1035 ps for MTN1 = MTN2 at slow (``lattdice_wmargin_slow_mtn1_w0p15_mtn2_w0p15`` and
