@@ -376,8 +376,3 @@ The others in this list are weaknesses found by reasoning, not by a failing case
      - A p node keeps the level that the last writes and closes left it, and the settle
        criterion compares it with a long-margin cycle of the same train. Each train runs in
        its own deck from the operating point, so the figures repeat from run to run.
-   * - benches/lattdice_wmargin.sp, the width sweeps
-     - W1 settles sooner with the writing devices at 0.15 um than at 0.18 um, 972 against
-       1035 ps for MTN1 = MTN2 at slow (``lattdice_wmargin_slow_mtn1_w0p15_mtn2_w0p15`` and
-       ``_w0p18_``), and the same order shows in every sweep.
-     - Not investigated. Every width writes, so the sweeps' verdict does not depend on it.

@@ -164,6 +164,16 @@ and `lattdice_wmargin_{slow,sf,sfc}` at the CDL sizes. The pull-up stack is abou
 strong as dimpl_latdice_1's single PMOS, so no width of the writing devices fails, and their
 present widths set the write's speed, not whether it happens.
 
+W1 settles sooner with MTN1 = MTN2 at 0.15 um (972 ps) than at 0.18 um (1035 ps), and the same
+order shows in every sweep. The kit's sg13_lv_nmos card has no width bins, and its current per
+micrometre rises steeply below about 0.3 um, so a whole device drives least between 0.16 and
+0.17 um. At slow, with 1.08 V on the gate and 0.1 V on the drain, one device drives 18.1 uA at
+0.15 um and 16.5 uA at 0.18 um (a single-device deck, not kept). While x0 falls, its pull-up
+stack returns about 16.4 uA at every width, so 2 % more current in MTN1 gives 6 % more net
+current out of x0. Every node of W1 then crosses 50 % about 6 % sooner, in the same order.
+x0's capacitance is 4.42 fF at all three widths (probes with 0 V sources at x0 in copies of the
+runs' netlists, not kept).
+
 ## 5. Study of the hold current
 
 Each idea was run with the hold deck at typ, slow and sf, either as a variant schematic in
