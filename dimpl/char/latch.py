@@ -559,21 +559,22 @@ class Characterisation:
                          probes or self.latch.probes, options)
 
     def first_jobs(self):
-        """Delay runs, the walk through the leakage states, and a train for each point."""
+        """A delay run for each input slew, the walk through the leakage states, and a train
+        for each point."""
         jobs, vdd = [], self.corner.vdd
         for i, slew in enumerate(SLEWS):
             parts, points = [], []
             for j, load in enumerate(LOADS):
                 made = delay_stimulus(self.latch, vdd, slew, load, full=j == 0)
-                names = [f"load{j}_{k}.txt" for k in range(len(made))]
-                parts += [(name, stimulus, end) for name, (stimulus, _, end) in zip(names, made)]
-                points.append((j, load, [(name, events)
-                                         for name, (_, events, _) in zip(names, made)]))
+                files = [f"load{j}_{k}.txt" for k in range(len(made))]
+                parts += [(file, stimulus, end) for file, (stimulus, _, end) in zip(files, made)]
+                points.append((j, load, [(file, events)
+                                         for file, (_, events, _) in zip(files, made)]))
             name = f"delay_slew{i}"
             deck = transients(f"{self.latch.name} {name} at {self.corner.name}", self.corner,
                               self.netlist, self.latch.name, self.latch.ports, parts,
                               self.latch.probes)
-            run = Run(self.folder / name, deck, tuple(name for name, _, _ in parts))
+            run = Run(self.folder / name, deck, tuple(file for file, _, _ in parts))
             jobs.append(Job(run, self.reader_of_delays(i, points)))
         stimulus, self.leakage_levels, ends, end = leakage_stimulus(self.latch, vdd)
         probes = self.latch.probes + [f"v(xdut.{net})" for net in self.latch.nets]
@@ -617,8 +618,8 @@ class Characterisation:
         """Reads each load's transients into the events of point (i, load's index)."""
         def read(run):
             for j, load, parts in points:
-                self.events[i, j] = [event for name, events in parts
-                                     for event in measure_events(run.every[name], self.latch,
+                self.events[i, j] = [event for file, events in parts
+                                     for event in measure_events(run.every[file], self.latch,
                                                                  self.corner.vdd, load, events)]
         return read
 
