@@ -118,11 +118,11 @@ is the item of its report that judges the finding.
      - Open. Each cell takes 31 ngspice runs per corner: a deck of 20 transients for each
        input slew of the delay tables (row T5), the walk through the leakage states and its
        operating point, a train for each of the 12 constraint points, and 6 bisection rounds
-       of two decks each. In ``.ci/run`` of commit b61dd56 under ``taskset -c 0,1``
-       dimpl_latdice_1 took 108.0 CPU s at typ and 100.0 CPU s at slow, and dimpl_lattdice_1
-       166.2 and 172.3 CPU s, against 100 CPU s per cell and corner
-       (brief:char:cpu_budget). In the same run ``make all`` took 623.1 s and ``make test``
-       166.8 s.
+       of two decks each. In three runs of ``.ci/run`` under ``taskset -c 0,1`` (commits
+       b61dd56, cd14df7 and 8fbfef1) dimpl_latdice_1 took 104.4 to 129.5 CPU s at typ and
+       100.0 to 108.7 CPU s at slow, and dimpl_lattdice_1 166.2 to 213.4 and 155.6 to 172.3
+       CPU s, against 100 CPU s per cell and corner (brief:char:cpu_budget). The same runs
+       took 623.1 to 671.8 s for ``make all`` and 148.9 to 220.5 s for ``make test``.
    * - B2
      - The injection study needed 8 to 15 core-hours, more than an issue or a session.
      - medium
