@@ -112,9 +112,12 @@ def output_port(ports, inputs):
     return next(port for port in ports if port not in (*inputs, "VDD", "VSS"))
 
 
+def pwl_pairs(points):
+    return " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
+
+
 def pwl(name, node, points):
-    pairs = " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
-    return f"{name} {node} 0 pwl({pairs})"
+    return f"{name} {node} 0 pwl({pwl_pairs(points)})"
 
 
 def header(corner, netlist, options=OPTIONS):
@@ -159,8 +162,7 @@ def transients(title, corner, netlist, cell, ports, parts, probes, options=OPTIO
             # the previous transient's vectors go, so that memory stays flat
             lines.append("destroy all")
             for pin in stimulus.start:
-                pairs = " ".join(f"{time:.6e} {volts:.6g}" for time, volts in stimulus.points(pin))
-                lines.append(f"alter @v{pin.lower()}[pwl] = [ {pairs} ]")
+                lines.append(f"alter @v{pin.lower()}[pwl] = [ {pwl_pairs(stimulus.points(pin))} ]")
             lines.append(f"alter cload = {stimulus.load:.6e}")
         lines += [f"tran {STEP:.6e} {end:.6e} 0 {min(MAX_STEP, end / 50):.6e}",
                   f"wrdata {name} {' '.join(probes)}"]

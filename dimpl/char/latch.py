@@ -379,8 +379,8 @@ class RacePoint:
         self.offsets = [float(x) for x in np.linspace(low, high, RACE_MARGINS)]
         if settling:
             reach = SETTLE_REACH + enable_slew / SLEW_SHARE / 4
-            self.offsets = [-x for x in extended([-x for x in reversed(self.offsets)], reach)]
-            self.offsets.reverse()
+            # setup margins are -offset, so the train reaches further down
+            self.offsets = sorted(-x for x in extended(sorted(-x for x in self.offsets), reach))
         self.settling = settling
         self.reference, self.held = {}, {}
         where = f"D slew {data_slew * 1e9:g} ns, GATE slew {enable_slew * 1e9:g} ns"
