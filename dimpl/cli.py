@@ -2,6 +2,29 @@
 import argparse
 import sys
 
+from dimpl import project
+
+
+def unknown_cells(config, names):
+    """The names that are not in [library] cells of the configuration."""
+    known = project.cells(config)
+    return [name for name in names if name not in known]
+
+
+def spacing_cells(argv):
+    """(config, cells) of a `dimpl spacing` command line.
+
+    dimpl/spacing.py parses its own options, so its options that take a value are named here
+    too: otherwise their values would be read as cell names.
+    """
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--config", default=str(project.CONFIG))
+    parser.add_argument("--out")
+    parser.add_argument("--netlist")
+    parser.add_argument("cells", nargs="*")
+    args, _ = parser.parse_known_args(argv)
+    return args.config, args.cells
+
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
@@ -15,22 +38,38 @@ def main(argv=None):
         return job.main(argv[1:])
     if argv and argv[0] == "spacing":
         from dimpl import spacing as job
+        try:
+            config, cells = spacing_cells(argv[1:])
+            unknown = unknown_cells(config, cells)
+        except project.ConfigError as error:
+            print(f"dimpl spacing: FAIL: {error}", file=sys.stderr)
+            return 1
+        if unknown:
+            print(f"dimpl spacing: FAIL: {' '.join(unknown)} not in [library] cells of {config}",
+                  file=sys.stderr)
+            return 1
         return job.main(argv[1:])
 
     parser = argparse.ArgumentParser(prog="dimpl", description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
+    every = "default: every cell of [library] cells in the configuration"
 
     build = sub.add_parser("build", help="write build/gds/CELL.gds for each cell of the configuration")
     build.add_argument("--config", default="signoff/dimpl.toml")
-    build.add_argument("cells", nargs="*", help="default: every cell of the configuration")
+    build.add_argument("cells", nargs="*", help=every)
 
     lef = sub.add_parser("lef", help="write build/views/lef/CELL.lef from each built GDS")
     lef.add_argument("--config", default="signoff/dimpl.toml")
     lef.add_argument("--out", default="build/views/lef")
+    lef.add_argument("cells", nargs="*", help=every)
 
+    # each check is a parser of its own, so that cell names may follow its options
     check = sub.add_parser("check", help="own checks on the built GDS")
-    check.add_argument("what", choices=["template", "widths"])
-    check.add_argument("--config", default="signoff/dimpl.toml")
+    checks = check.add_subparsers(dest="what", required=True)
+    for what, text in (("template", "the row template"), ("widths", "the total-dose widths")):
+        one = checks.add_parser(what, help=text)
+        one.add_argument("--config", default="signoff/dimpl.toml")
+        one.add_argument("cells", nargs="*", help=every)
 
     sub.add_parser("char", help="Liberty at each corner from the extracted netlists (its own options)")
     sub.add_parser("verilog", help="Verilog models with specify blocks from the typical Liberty (its own options)")
@@ -40,15 +79,20 @@ def main(argv=None):
     try:
         if args.command == "build":
             from dimpl import build as job
+            unknown = unknown_cells(args.config, args.cells)
+            if unknown:
+                print(f"dimpl build: FAIL: {' '.join(unknown)} not in [library] cells of {args.config}",
+                      file=sys.stderr)
+                return 1
             return job.main(args.config, args.cells)
         if args.command == "lef":
             from dimpl import lef as job
-            return job.main(args.config, args.out)
+            return job.main(args.config, args.out, args.cells)
         if args.what == "template":
             from dimpl.checks import template as job
         else:
             from dimpl.checks import widths as job
-        return job.main(args.config)
+        return job.main(args.config, args.cells)
     except Exception as error:  # a check that cannot run fails, with its reason
         print(f"dimpl {args.command}: FAIL: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -195,13 +195,19 @@ def abstract(cell, gds_path, cdl_path, site):
     return "\n".join(lines)
 
 
-def main(config, out_dir):
-    """Write OUT_DIR/CELL.lef for each cell of the configuration; 1 if any cell fails."""
+def main(config, out_dir, cells=()):
+    """Write OUT_DIR/CELL.lef for each named cell, by default each cell of the configuration;
+    1 if any cell fails or a name is not in [library] cells."""
+    known = project.cells(config)
+    unknown = [cell for cell in cells if cell not in known]
+    if unknown:
+        print(f"dimpl lef: FAIL: {' '.join(unknown)} not in [library] cells of {config}", file=sys.stderr)
+        return 1
     site = template.load()["site"]["name"]
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     failed = 0
-    for cell in project.cells(config):
+    for cell in cells or known:
         target = out / f"{cell}.lef"
         gds = project.layout_path(cell, config)
         try:

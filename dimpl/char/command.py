@@ -159,6 +159,9 @@ def main(argv=None):
     parser.add_argument("--out", default="build", help="char/ and views/lib/ go here")
     args = parser.parse_args(argv)
     try:
+        unknown = [cell for cell in args.cells if cell not in project.cells(args.config)]
+        if unknown:
+            raise CharError(f"{' '.join(unknown)} not in [library] cells of {args.config}")
         return characterise(args)
     except (CharError, project.ConfigError) as error:
         print(f"dimpl char: FAIL: {error}", file=sys.stderr)

@@ -251,9 +251,13 @@ def check_cell(name, path, template, pin_size_um):
     return failures
 
 
-def main(config=project.CONFIG):
+def main(config=project.CONFIG, cells=()):
     try:
-        cells = project.cells(config)
+        known = project.cells(config)
+        unknown = [name for name in cells if name not in known]
+        if unknown:
+            raise project.ConfigError(f"{' '.join(unknown)} not in [library] cells of {config}")
+        cells = list(cells) or known
         template = row.load()
         pin_size_um = (row.pin_min_width_um(template), row.pin_min_height_um(template))
         tech.layer_table()

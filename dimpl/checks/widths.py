@@ -141,9 +141,13 @@ def check_cell(name, gds_path, cdl_path, tid):
     return report, failures
 
 
-def main(config=project.CONFIG):
+def main(config=project.CONFIG, cells=()):
     try:
-        cells = project.cells(config)
+        known = project.cells(config)
+        unknown = [name for name in cells if name not in known]
+        if unknown:
+            raise project.ConfigError(f"{' '.join(unknown)} not in [library] cells of {config}")
+        cells = list(cells) or known
         tid = row.load()["tid"]
         tech.layer_table()
     except (project.ConfigError, tech.KitError, KeyError) as error:
