@@ -11,14 +11,18 @@ their value when a particle strikes two storage nodes at once (DICE and F-DICE s
 From the project root:
 
 ```
-make          # builds every cell, its views and the routed block into build/
+make          # makes build/venv, then builds every cell, its views and the routed block into build/
 make test     # the tests, the own checks and the block's clock test, then signoff run signoff/dimpl.toml
 ```
+
+The cells are those of [library] cells in signoff/dimpl.toml. The list is kept there alone, and
+dimpl's builds, its own checks and signoff all read it.
 
 `make` runs these steps in order, each also a target of its own:
 
 | target | what it writes |
 |---|---|
+| venv | build/venv with the dependencies that pyproject.toml lists, made again when pyproject.toml changes |
 | gds | build/gds/CELL.gds, drawn by dimpl's PCells |
 | lef | build/views/lef/CELL.lef |
 | checks | nothing: the row template and total-dose width checks |
@@ -28,27 +32,74 @@ make test     # the tests, the own checks and the block's clock test, then signo
 | verilog | build/views/verilog/CELL.v, from the typical Liberty |
 | block | build/block/, a two-phase chain of each dimpl latch placed and routed by OpenROAD-flow-scripts |
 
+Every target that runs Python makes the venv first. It holds the dependencies only, and pip
+keeps its cache in build/cache, so an empty or unwritable HOME changes nothing.
+
+CELLS names the cells of the per-cell steps gds, lef, checks, spacing, extract, lib and verilog.
+For example, `make gds lef checks spacing CELLS=dimpl_latdice_1` builds and checks that latch
+alone. Each name must be in [library] cells, and a step refuses one that is not. Without CELLS,
+extract also extracts the kit latch sg13g2_dlhq_1, for `benches/sim.sh --extracted`. With CELLS,
+lib writes Liberty files that hold only the named cells. The block, `make views`, `make test` and
+`make` itself take every cell, and make refuses them with CELLS before any step runs.
+
 The last line that `signoff run` prints is the verdict:
 
 | last line | meaning | exit |
 |---|---|---|
 | SIGNOFF PASS | every check passed; only this is signed off | 0 |
 | SIGNOFF OPEN | every failing item is on signoff/pending; not signed off | 0 |
+| SIGNOFF PARTIAL | `--only` or `--early` left checks out; not signed off | 0 |
 | SIGNOFF FAIL | an item failed that signoff/pending does not hold | 1 |
+| SIGNOFF ERROR | the configuration cannot be read | 2 |
+
+`make test` ends SIGNOFF OPEN today, as in the CI run below. The items that fail are the area
+goals of the two flip-flops that have no layout yet, the clock-strike row clock_strike_latent,
+whose bench prints no latent runs yet, and the setup, hold and pulse-width arcs of
+dimpl_lattdice_1 at both corners. These arcs stand in signoff/pending as tool rows, since
+signoff judges them on Q alone and dimpl_lattdice_1 also holds its settle nodes (design review
+C2). signoff/pending also holds the cells, views, studies and faults of the plan that are not
+built yet, and the clock-strike row for dimpl_lattdice_1, which the bench does not strike.
 
 `make views` copies the built views into views/ (the committed ones). CI never runs it.
-`bash .ci/run` installs what the build uses, then runs `make` and `make test`, as CI does.
+`bash .ci/run` installs what the build uses, then runs `make` and `make test`, as CI does. Its
+run at commit 04833f2 on 8 cores, with other jobs on the machine, took 569.5 s of wall time:
+
+| step | wall seconds |
+|---|---|
+| install | 38.5 |
+| `make` | 401.7 |
+| `make test` | 129.3 |
+
+## The dimpl command
+
+The recipes run the package as `PYTHONPATH=. build/venv/bin/python -m dimpl` from the project
+root. Each subcommand takes `--config` (default signoff/dimpl.toml) and cell names. Without
+names it takes every cell of [library] cells. It refuses a name that is not there before it
+writes anything.
+
+| subcommand | what it does |
+|---|---|
+| build | writes build/gds/CELL.gds and prints each cell's size, area, Metal2 share and least storage pair |
+| lef | writes build/views/lef/CELL.lef (`--out`) from the built GDS |
+| check template | compares each built GDS with the row template in dimpl/template.toml |
+| check widths | compares each transistor's width with the total-dose policy, [tid] of the template |
+| spacing | writes build/spacing/CELL.md (`--out`), the distances between the sensitive drains of each storage pair, and prints the least. With `--netlist` it also compares the devices around each storage node with an extracted netlist |
+| char | characterises each cell from build/extracted/CELL.spice at each [[corner]] (`--corner`) and writes the Liberty files into build/views/lib |
+| verilog | writes build/views/verilog/CELL.v (`--out`) from the typical Liberty (`--lib`) |
 
 ## Needs
 
 1. `signoff`, the machine's sign-off command: a tool the project needs; it judges, it builds nothing.
-2. Python 3.11 or later with KLayout's Python module (`klayout`), numpy, liberty-parser and pytest,
-   in build/venv (`.ci/run` makes it from pyproject.toml). dimpl itself is never installed:
-   every recipe runs `python -m dimpl` with PYTHONPATH=.
+2. Python 3.11 or later with the venv module (Debian's python3-venv). `make venv` installs KLayout's
+   Python module (`klayout`), numpy, liberty-parser and pytest into build/venv from pyproject.toml.
+   dimpl itself is never installed: every recipe runs `python -m dimpl` with PYTHONPATH=.
 3. ngspice, Magic and netgen, used by signoff; ngspice also runs the characteriser and the benches.
-4. `$PDK_ROOT` holding ihp-sg13g2, and `$FLOW_HOME` (OpenROAD-flow-scripts' flow folder) with
-   openroad, yosys and klayout on PATH, for the block.
-5. Icarus Verilog (iverilog, vvp), for the tests of the Verilog models.
+4. `$PDK_ROOT` holding ihp-sg13g2 and `$FLOW_HOME`, OpenROAD-flow-scripts' flow folder, from
+   `make gds` on. gds reads the kit's layer table from PDK_ROOT and the pin size from FLOW_HOME's
+   track file. The block also needs openroad, yosys and klayout on PATH.
+5. Icarus Verilog (iverilog, vvp), for the tests of the Verilog models. It parses the models'
+   $setuphold and $width checks but does not run them, so timing violations are found by the
+   Liberty and OpenSTA, not by simulation.
 6. GNU make.
 
 ## Where things are
