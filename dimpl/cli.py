@@ -14,8 +14,8 @@ def unknown_cells(config, names):
 def spacing_cells(argv):
     """(config, cells) of a `dimpl spacing` command line.
 
-    dimpl/spacing.py parses its own options, so its options that take a value are named here
-    too: otherwise their values would be read as cell names.
+    dimpl/spacing.py parses its own options. Those that take a value are named here too, or
+    their values would be read as cell names.
     """
     parser = argparse.ArgumentParser(add_help=False)
     parser.add_argument("--config", default=str(project.CONFIG))
