@@ -29,7 +29,9 @@ def draw(family, cell, parameters):
     """Draw a family's variant into cell (the PCell and `dimpl build` both call this)."""
     if family != "Latch":
         raise ValueError(f"no family {family}")
-    design = cells.latch(parameters.get("storage", "DICE"))
+    if "storage" not in parameters:
+        raise ValueError("a Latch is drawn with its storage given, one of " + ", ".join(cells.STORAGES))
+    design = cells.latch(parameters["storage"])
     pin_size = (prim.nm(template.pin_min_width_um()), prim.nm(template.pin_min_height_um()))
     return cells.build(cell, design, pin_size)
 

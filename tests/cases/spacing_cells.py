@@ -202,7 +202,14 @@ def extracted_text(case, swap=()):
 
 
 def description_text(case):
-    lines = [f"storage_nodes = {json.dumps(case.storage)}"]
+    """A latch description as dimpl/project.py checks it; the spacing reads its storage nodes
+    and levels only."""
+    kinds = {"VDD": "power", "VSS": "ground"}
+    pins = ", ".join(f'{port} = "{kinds.get(port, "input")}"' for port in case.ports)
+    lines = ['family = "latch"', 'function = "D"', 'enable = "GATE"', f"pins = {{ {pins} }}",
+             f"storage_nodes = {json.dumps(case.storage)}",
+             "", "[layout]", 'storage = "DICE"',
+             "", "[reference]", 'cell = "sg13g2_dlhq_1"', "area_um2 = 30.8448"]
     if case.levels is not None:
         lines += ["", "[storage_levels]"]
         for bit, levels in case.levels.items():
