@@ -13,7 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from dimpl.checks.layout import ReadError, read_cell
-from dimpl import project, tech, template
+from dimpl import cdl, project, tech, template
 
 GENERATOR = "dimpl/lef.py"
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
@@ -27,33 +27,11 @@ class LefError(Exception):
 def cdl_ports(cdl_path, cell):
     """[(port, LEF direction)] in .SUBCKT order, directions from *.PININFO."""
     path = Path(cdl_path)
-    if not path.is_file():
-        raise LefError(f"no CDL at {path}")
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]  # SPICE continuation line
-        else:
-            lines.append(line)
-    ports, pininfo, inside = None, {}, False
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].upper()
-        if keyword == ".SUBCKT" and len(words) > 1 and words[1] == cell:
-            ports = [word for word in words[2:] if "=" not in word]
-            inside = True
-        elif keyword == ".ENDS" and inside:
-            break
-        elif keyword == "*.PININFO" and inside:
-            for entry in words[1:]:
-                name, _, code = entry.rpartition(":")
-                if not name or code.upper() not in DIRECTIONS:
-                    raise LefError(f"{path}: cannot read *.PININFO entry {entry!r}")
-                pininfo[name] = DIRECTIONS[code.upper()]
-    if ports is None:
-        raise LefError(f"{path}: no .SUBCKT {cell}")
+    try:
+        found = cdl.schematic(path, cell)
+    except cdl.CdlError as error:
+        raise LefError(str(error)) from None
+    ports, pininfo = found.ports, {name: DIRECTIONS[code] for name, code in found.pininfo.items()}
     if not ports:
         raise LefError(f"{path}: .SUBCKT {cell} has no ports")
     if not pininfo:

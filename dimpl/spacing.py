@@ -12,20 +12,18 @@ import argparse
 import hashlib
 import itertools
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from dimpl import project, tech
+from dimpl import cdl, project, tech
 from dimpl.checks.layout import ReadError, read_cell
 
 COMMAND = "python -m dimpl spacing"
 LVS_HINT = "see signoff's lvs (signoff run signoff/dimpl.toml --only lvs)"
 LEVELS_TABLE = "storage_levels"
-MOS_MODEL = re.compile(r"^sg13_(lv|hv)_[np]mos$", re.IGNORECASE)
 TABLE_HEADER = ("| pair | stored bit | levels | sensitive drains | centre to centre um | edge to edge um "
                 "| joined by |")
 
@@ -106,9 +104,12 @@ def storage_levels(cell):
 
 
 def read_schematic(path, cell):
+    # dimpl's own reader goes first: KLayout's only logs a line that it ignores
     path = Path(path)
-    if not path.is_file():
-        raise SpacingError(f"no CDL at {path}")
+    try:
+        cdl.schematic(path, cell)
+    except cdl.CdlError as error:
+        raise SpacingError(str(error)) from None
     netlist = db.Netlist()
     try:
         netlist.read(str(path), db.NetlistSpiceReader())
@@ -309,27 +310,14 @@ def measure(cell, gds, cdl):
 def subcircuits(path):
     """{subcircuit name in lower case: [(model, drain, gate, source)]} of the kit MOS devices
     in a SPICE file, nets in lower case."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpacingError(f"no extracted netlist at {path}")
-    lines = []
-    for raw in path.read_text(errors="replace").splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    found, devices = {}, None
-    for line in lines:
-        words = [word for word in line.split() if "=" not in word]
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and len(words) > 1:
-            devices = found.setdefault(words[1].lower(), [])
-        elif head == ".ends":
-            devices = None
-        elif devices is not None and len(words) >= 6 and MOS_MODEL.match(words[-1]):
-            devices.append((words[-1].lower(), *(word.lower() for word in words[1:4])))
-    return found
+    try:
+        found = cdl.read(path, "extracted netlist")
+    except cdl.CdlError as error:
+        raise SpacingError(str(error)) from None
+    return {name: [(element.model.lower(), *(net.lower() for net in element.nets[:3]))
+                   for element in subcircuit.elements
+                   if element.kind in "MX" and cdl.ANY_MOS.match(element.model)]
+            for name, subcircuit in found.items()}
 
 
 def neighbours(devices, node):

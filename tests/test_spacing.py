@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dimpl import cli, spacing
+from dimpl import cli, spacing, tech
 from tests.cases import spacing_cells as cases
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -338,6 +338,127 @@ def test_a_missing_netlist_fails(run, tmp_path):
     code, out, err = run(case, options=["--netlist", str(tmp_path / "absent.spice")])
     assert code == 1
     assert f"no extracted netlist at {tmp_path / 'absent.spice'}" in err
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text, old
+    path.write_text(text.replace(old, new))
+
+
+def test_missing_cdl_fails(run, tmp_path):
+    cdl = tmp_path / "cdl" / "spacing_pair.cdl"
+    code, out, err = run(cases.inverter_pair(), change=lambda root: cdl.unlink())
+    assert code == 1
+    assert f"no CDL at {cdl}" in err
+    assert out == ""
+
+
+@pytest.mark.parametrize("line", ["junk line", "V1 x VSS 1.2", "MN9 x y VSS sg13_lv_nmos w=0.50u l=0.13u"])
+def test_cdl_with_a_line_it_cannot_read_fails(run, tmp_path, line):
+    """KLayout's reader logs "Line ignored" for such a line and reads on; dimpl's reader goes first."""
+    cdl = tmp_path / "cdl" / "spacing_pair.cdl"
+    code, out, err = run(cases.inverter_pair(), change=lambda root: edit(cdl, ".ENDS", f"{line}\n.ENDS"))
+    assert code == 1
+    assert f"{cdl}, line 7: cannot read {line!r}" in err
+    assert out == ""
+    assert not (tmp_path / "out").exists()
+
+
+def test_cdl_device_of_another_model_fails(run, tmp_path):
+    cdl = tmp_path / "cdl" / "spacing_pair.cdl"
+    code, out, err = run(cases.inverter_pair(),
+                         change=lambda root: edit(cdl, "VSS sg13_lv_nmos", "VSS sg13_hv_nmos"))
+    assert code == 1
+    assert f"{cdl}, line 3: MN1 has model sg13_hv_nmos, not sg13_lv_nmos or sg13_lv_pmos" in err
+    assert out == ""
+
+
+def test_cdl_without_the_cell_fails(run, tmp_path):
+    cdl = tmp_path / "cdl" / "spacing_pair.cdl"
+    code, out, err = run(cases.inverter_pair(),
+                         change=lambda root: edit(cdl, ".SUBCKT spacing_pair", ".SUBCKT other_cell"))
+    assert code == 1
+    assert f"{cdl} has no .SUBCKT spacing_pair" in err
+
+
+@pytest.mark.parametrize("old, new, said", [
+    ('storage_nodes = ["x", "y"]\n', "", "cells/spacing_pair/spacing_pair.toml: storage_nodes is missing"),
+    ('storage_nodes = ["x", "y"]', 'storage_nodes = "x y"',
+     "cells/spacing_pair/spacing_pair.toml: storage_nodes must be a list of node names, "
+     "not the string 'x y'"),
+    ('storage_nodes = ["x", "y"]', 'storage_nodes = ["x", "y"', "cells/spacing_pair/spacing_pair.toml: "),
+])
+def test_description_without_readable_storage_nodes_fails(run, old, new, said):
+    def change(root):
+        edit(root / "cells" / "spacing_pair" / "spacing_pair.toml", old, new)
+
+    code, out, err = run(cases.inverter_pair(), change=change)
+    assert code == 1
+    assert f"dimpl spacing: FAIL: {said}" in err
+    assert "Traceback" not in err
+    assert out == ""
+
+
+@pytest.mark.parametrize("layer", ["Activ.drawing", "GatPoly.drawing", "pSD.drawing", "Cont.drawing",
+                                   "Metal1.drawing", "Metal1.text"])
+def test_layout_without_a_kit_layer_fails(run, tmp_path, layer):
+    gds = tmp_path / "gds" / "spacing_pair.gds"
+
+    def change(root):
+        layout = db.Layout()
+        layout.read(str(gds))
+        layout.delete_layer(tech.find(layout, layer))
+        layout.write(str(gds))
+
+    code, out, err = run(cases.inverter_pair(), change=change)
+    assert code == 1
+    info = tech.layer_table()[layer]
+    assert f"layer {layer} ({info[0]}/{info[1]}) is not in the layout" in err
+    assert out == ""
+
+
+def test_extracted_netlist_with_a_garbled_line_for_its_ends_fails(run, tmp_path):
+    """Before, the devices read before the garbled line were compared and least_pair_um = 2.000
+    was printed."""
+    case = cases.three_nodes()
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(cases.extracted_text(case).replace(".ends", "X9 a"))
+    code, out, err = run(case, options=["--netlist", str(netlist)])
+    assert code == 1
+    assert f"{netlist}, line 6: cannot read 'X9 a': no nets and model" in err
+    assert out == ""
+
+
+def test_extracted_netlist_without_ends_fails(run, tmp_path):
+    case = cases.three_nodes()
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(cases.extracted_text(case).replace(".ends\n", ""))
+    code, out, err = run(case, options=["--netlist", str(netlist)])
+    assert code == 1
+    assert f"{netlist}: .SUBCKT spacing_three of line 2 has no .ENDS" in err
+    assert out == ""
+
+
+@pytest.mark.parametrize("line", ["V1 a VSS 1.2", "X9 a g VSS sg13_lv_nmos w=0.50u l=0.13u", "C1 a VSS",
+                                  "garbled"])
+def test_extracted_netlist_with_a_line_it_cannot_read_fails(run, tmp_path, line):
+    case = cases.three_nodes()
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(cases.extracted_text(case).replace(".ends", f"{line}\n.ends"))
+    code, out, err = run(case, options=["--netlist", str(netlist)])
+    assert code == 1
+    assert f"{netlist}, line 6: cannot read {line!r}" in err
+    assert out == ""
+
+
+def test_unreadable_line_in_another_subcircuit_of_the_netlist_fails(run, tmp_path):
+    case = cases.three_nodes()
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(cases.extracted_text(case) + ".subckt other A\njunk\n.ends\n")
+    code, out, err = run(case, options=["--netlist", str(netlist)])
+    assert code == 1
+    assert f"{netlist}, line 8: cannot read 'junk'" in err
 
 
 @pytest.mark.parametrize("apart", [(0, 0), (300, 0), (0, 300), (300, 400), (-300, -400)])

@@ -6,17 +6,13 @@ across the channel, so L is half theirs. Lengths stay in integer database units 
 and are compared with twice the [tid] limits.
 """
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
-from dimpl import project, tech
+from dimpl import cdl, project, tech
 from dimpl import template as row
+from dimpl.cdl import CdlError
 from dimpl.checks.layout import ReadError, read_cell, region, um
-
-
-class CdlError(Exception):
-    """The CDL is missing, holds no device of the cell, or has a line this reader does not parse."""
 
 
 @dataclass
@@ -50,43 +46,8 @@ def gates(layout, cell):
 
 
 def cdl_fingers(path, cell):
-    """Sum of ng x m over the M-lines of subcircuit `cell` in the CDL at `path`."""
-    path = Path(path)
-    if not path.is_file():
-        raise CdlError(f"no CDL at {path}")
-    lines = []
-    for number, text in enumerate(path.read_text().splitlines(), 1):
-        if text.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
-        else:
-            lines.append((number, text))
-    inside, seen, total = False, False, 0
-    for number, text in lines:
-        words = text.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell.lower()
-            seen = seen or inside
-        elif head == ".ends":
-            inside = False
-        elif not inside:
-            continue
-        elif head.startswith("m"):
-            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            try:
-                fingers = int(params.get("ng", "1")) * int(params.get("m", "1"))
-            except ValueError:
-                raise CdlError(f"{path}:{number}: ng or m is not a whole number: {text.strip()}") from None
-            if fingers < 1:
-                raise CdlError(f"{path}:{number}: ng x m below 1: {text.strip()}")
-            total += fingers
-        else:
-            # SPICE reads T as a transmission line, X as a subcircuit: never count them as MOS
-            raise CdlError(f"{path}:{number}: not an M-line, not parsed: {text.strip()}")
-    if not seen:
-        raise CdlError(f"{path} has no .SUBCKT {cell}")
+    """Sum of ng x m over the devices of subcircuit `cell` in the CDL at `path`."""
+    total = sum(device.ng * device.m for device in cdl.schematic(path, cell).devices)
     if not total:
         raise CdlError(f"{path}: .SUBCKT {cell} has no device")
     return total
