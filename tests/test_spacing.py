@@ -354,9 +354,11 @@ def test_missing_cdl_fails(run, tmp_path):
     assert out == ""
 
 
-@pytest.mark.parametrize("line", ["junk line", "V1 x VSS 1.2", "MN9 x y VSS sg13_lv_nmos w=0.50u l=0.13u"])
+@pytest.mark.parametrize("line", [".garbage here", ".option scale=1", "junk line", "V1 x VSS 1.2",
+                                  "MN9 x y VSS sg13_lv_nmos w=0.50u l=0.13u"])
 def test_cdl_with_a_line_it_cannot_read_fails(run, tmp_path, line):
-    """KLayout's reader logs "Line ignored" for such a line and reads on; dimpl's reader goes first."""
+    """KLayout's reader only warns of a control statement that it ignores (the first two lines)
+    and reads on, so dimpl's reader goes first."""
     cdl = tmp_path / "cdl" / "spacing_pair.cdl"
     code, out, err = run(cases.inverter_pair(), change=lambda root: edit(cdl, ".ENDS", f"{line}\n.ENDS"))
     assert code == 1
