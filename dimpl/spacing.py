@@ -104,7 +104,7 @@ def storage_levels(cell):
 
 
 def read_schematic(path, cell):
-    # dimpl's own reader goes first: KLayout's only logs a line that it ignores
+    # dimpl's reader goes first, since KLayout's only warns of a control statement that it ignores
     path = Path(path)
     try:
         cdl.schematic(path, cell)
@@ -280,12 +280,12 @@ def schematic_names(circuit, xref):
             for device in circuit.each_device()]
 
 
-def measure(cell, gds, cdl):
+def measure(cell, gds, cdl_path):
     nodes, levels = storage_levels(cell)
     try:
         layout, top = read_cell(gds, cell)
         digest = sha256(gds)
-        schematic, _ = read_schematic(cdl, cell)
+        schematic, _ = read_schematic(cdl_path, cell)
         l2n, ndrain, pdrain = extract(layout, top)
     except (ReadError, tech.KitError) as error:
         raise SpacingError(str(error)) from None
@@ -303,7 +303,7 @@ def measure(cell, gds, cdl):
                 edge = min(edge_distance(p.polygon, q.polygon) for p in first for q in second)
                 row.edge_um = edge * layout.dbu
             rows.append(row)
-    return Measured(cell, Path(gds), digest, Path(cdl), layout.dbu, nodes, rows,
+    return Measured(cell, Path(gds), digest, Path(cdl_path), layout.dbu, nodes, rows,
                     [d for node in nodes for d in drains[node]], schematic_names(circuit, xref))
 
 

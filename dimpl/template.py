@@ -165,7 +165,7 @@ class Rules:
             self.fail("psd.x_overhang_um", "must not be negative, so that the pSD bands of "
                       "abutting cells meet")
 
-        # spans ascend
+        # spans ascending
         for key, span in v.items():
             if key.endswith("y_um") and not span[0] < span[1]:
                 self.fail(key, "must be [low, high] with low below high")
@@ -179,7 +179,7 @@ class Rules:
         if not vss[1] < vdd[0]:
             self.fail("rails.vdd_y_um", "the VDD rail must lie above the VSS rail")
 
-        # ties under their rails, one Cont on each site centre
+        # ties
         for tie, rail in (("substrate_tie", vss), ("well_tie", vdd)):
             activ = v[f"{tie}.activ_y_um"]
             if not (rail[0] <= activ[0] and activ[1] <= rail[1]):
@@ -194,7 +194,7 @@ class Rules:
                 self.fail(f"{tie}.cont_pitch_um", f"one Cont on each site centre needs the site "
                           f"width, {self.um(v['site.width_um'])}")
 
-        # the substrate tie's pSD, pSD.c1
+        # substrate tie pSD
         enclosure = self.rule("pSD_c1")
         tie, psd = v["substrate_tie.activ_y_um"], v["substrate_tie.psd_y_um"]
         if not (psd[0] <= tie[0] - enclosure and tie[1] + enclosure <= psd[1]):
@@ -204,7 +204,7 @@ class Rules:
             self.fail("substrate_tie.psd_x_overhang_um", f"below pSD.c1, the kit's least pSD "
                       f"enclosure of a substrate tie's Activ ({self.um(enclosure)} um)")
 
-        # NWell around the well tie, NW.e, and clear of the substrate tie, NW.f
+        # NWell
         well, tie = v["nwell.y_um"], v["well_tie.activ_y_um"]
         if not 0 < well[0] < height:
             self.fail("nwell.y_um", "the NWell's lower edge must lie inside the row")
@@ -219,7 +219,7 @@ class Rules:
             self.fail("nwell.y_um", f"NW.f asks {self.um(self.rule('NW_f'))} um from the NWell "
                       "to the substrate tie's Activ")
 
-        # the PMOS band's pSD inside the row and the NWell, below the well tie, which stays n+
+        # PMOS band pSD, below the well tie so that the tie stays n+
         band = v["psd.y_um"]
         if not (0 <= band[0] and band[1] <= height):
             self.fail("psd.y_um", f"the band must lie inside the row, y 0 to {self.um(height)}")
@@ -228,7 +228,7 @@ class Rules:
         if band[1] > tie[0]:
             self.fail("psd.y_um", f"the band must end below the well tie's Activ at y {self.um(tie[0])}")
 
-        # a pin holds a Via1 landing
+        # pins
         if v["pins.min_height_um"] < v["pins.via1_landing_um"][1]:
             self.fail("pins.min_height_um", "a pin must be at least one Via1 landing tall")
 
