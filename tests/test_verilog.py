@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -450,12 +451,20 @@ def numbers(model):
     }
 
 
+def model_liberty(which):
+    """The test Liberty or the built one; a missing file fails the test, it is never skipped."""
+    if which == "case":
+        assert CASE.is_file(), f"no {CASE}"
+        return CASE
+    if not BUILT.is_file():
+        pytest.fail(f"no {BUILT}: `make lib` builds it")
+    return BUILT
+
+
 @pytest.fixture(scope="module", params=["case", "built"])
 def simulation(request, tmp_path_factory):
     """(steps, model numbers) of the testbench on the model from the test Liberty or the built one."""
-    lib = CASE if request.param == "case" else BUILT
-    if not lib.is_file():
-        pytest.skip(f"{BUILT.relative_to(ROOT)} is not built yet")
+    lib = model_liberty(request.param)
     folder = tmp_path_factory.mktemp(f"icarus_{request.param}")
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
@@ -503,11 +512,22 @@ def test_icarus_notifier_drives_x(simulation):
     assert steps["notifier"][:2] == ("x", 1)
 
 
-@pytest.mark.xfail(strict=True, reason="Icarus Verilog 13 parses $setuphold and $width but runs no "
-                   "timing check ('Timing checks are not supported'), so the notifier never fires")
+# raises: a model that cannot be made (no built Liberty) fails here too, not as this miss
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="Icarus Verilog 13 parses $setuphold and $width but runs no timing check "
+                   "('Timing checks are not supported'), so the notifier never fires")
 def test_icarus_setup_violation_gives_x(simulation):
     steps, _ = simulation
     assert steps["setup"][0] == "x"
+
+
+def test_missing_built_liberty_fails_naming_file_and_make_lib(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "BUILT", tmp_path / "absent.lib")
+    # BaseException, so that a skip is caught here and fails the test too
+    with pytest.raises(BaseException) as stopped:
+        model_liberty("built")
+    assert stopped.type is pytest.fail.Exception
+    assert str(stopped.value) == f"no {tmp_path}/absent.lib: `make lib` builds it"
 
 
 def test_icarus_missing_fails(tmp_path, monkeypatch):
