@@ -21,6 +21,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -37,6 +38,7 @@ T_JUDGE_AFTER_PS = 2000.0           # upset judged this long after the pulse sta
 RAMP_PS = 83.333                    # 0..100 % of an input edge (20..80 % in 50 ps)
 MAX_STEP_PS = 2.0                   # well under tb, so the integral of the source holds
 Q_LOAD_FF = 10.0
+RUN_TIMEOUT_S = 300.0               # a hang guard, 150 times the slowest run measured (2.1 s)
 PINS = ("D", "GATE", "Q", "VDD", "VSS")
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_[np]mos$", re.IGNORECASE)
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
@@ -300,16 +302,31 @@ def write_deck(folder, netlist, cell, corner, state, strikes, q_fc, probes=()):
     return deck
 
 
-def run_deck(deck):
-    """One ngspice process, one thread; returns its 'name = number' values."""
+def run_deck(deck, timeout_s=None):
+    """One ngspice process, one thread; returns its 'name = number' values. A run longer than
+    timeout_s (default RUN_TIMEOUT_S) is stopped and fails."""
+    timeout_s = RUN_TIMEOUT_S if timeout_s is None else timeout_s
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     log = deck.with_suffix(".log")
     if shutil.which("ngspice") is None:
         raise StrikeError("ngspice is not on PATH")
     start = time.monotonic()
     with open(log, "w") as out:
-        code = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
-                              stdout=out, stderr=subprocess.STDOUT).returncode
+        # A session of its own, so that a stop also ends what a wrapper script started.
+        # Ctrl-C then no longer reaches ngspice, so every way out of the wait stops it.
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
+                                   stdout=out, stderr=subprocess.STDOUT, start_new_session=True)
+        try:
+            code = process.wait(timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            code = None
+        finally:
+            if process.returncode is None:
+                os.killpg(process.pid, signal.SIGKILL)
+                process.wait()
+    if code is None:
+        raise StrikeError(f"{deck}: ngspice did not end within the {timeout_s:g} s time-out "
+                          f"and was stopped")
     seconds = time.monotonic() - start
     text = log.read_text(errors="replace")
     errors = [l.strip() for l in text.splitlines() if l.strip().lower().startswith("error")]

@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -160,23 +161,93 @@ def test_level_window_is_a_fifth_of_vdd_from_each_rail(tmp_path, monkeypatch, fr
         assert strike.levels(*args) == {"n1": level}
 
 
-@pytest.mark.parametrize("errors_pct", [(1.0, -2.0), (-2.0, 1.0)])
-def test_larger_charge_error_of_two_struck_nodes_is_reported(tmp_path, monkeypatch, errors_pct):
-    q_fc = 500.0
-    expect_fc = strike.window_charge_fc(q_fc, strike.T_JUDGE_AFTER_PS)
-    charge_fc = dict(zip(("n1", "n2"), (expect_fc * (1 + e / 100) for e in errors_pct)))
-
+def fake_run_deck(charge_fc):
+    """A run_deck that gives each struck node the charge out of it, in fC, and no upset."""
     def run_deck(deck):
         values = {"upset": 0.0, "q_before_v": VDD, "q_after_v": VDD, "seconds": 0.0}
         for node, c in charge_fc.items():
             values.update({f"{node}_before_v": VDD, f"{node}_min_v": VDD, f"{node}_max_v": VDD,
                            f"{node}_out_c": c * 1e-15})
         return values
+    return run_deck
 
-    monkeypatch.setattr(strike, "run_deck", run_deck)
+
+@pytest.mark.parametrize("errors_pct", [(1.0, -2.0), (-2.0, 1.0)])
+def test_larger_charge_error_of_two_struck_nodes_is_reported(tmp_path, monkeypatch, errors_pct):
+    q_fc = 500.0
+    expect_fc = strike.window_charge_fc(q_fc, strike.T_JUDGE_AFTER_PS)
+    charge_fc = dict(zip(("n1", "n2"), (expect_fc * (1 + e / 100) for e in errors_pct)))
+    monkeypatch.setattr(strike, "run_deck", fake_run_deck(charge_fc))
     result = strike.strike(tmp_path / "run", STANDIN, "strike_standin", standin_corner(VDD, VDD),
                            1, ["n1", "n2"], q_fc, {"n1": 1, "n2": 1})
     assert result.error_pct == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("level, charge_fc, wrong", [
+    (1, 0.5, 0), (1, -0.5, 1), (0, -0.5, 0), (0, 0.5, 1), (1, 0.0, 1), (0, 0.0, 1),
+])
+def test_charge_against_the_level_counts_a_wrong_sense(tmp_path, monkeypatch, level, charge_fc, wrong):
+    """A node at 1 must lose charge (out of it, +) and a node at 0 gain it (-); none is wrong."""
+    monkeypatch.setattr(strike, "run_deck", fake_run_deck({"n2": charge_fc}))
+    result = strike.strike(tmp_path / "run", STANDIN, "strike_standin", standin_corner(VDD, VDD),
+                           1, ["n2"], 500.0, {"n2": level})
+    assert result.wrong_sense == wrong
+
+
+@pytest.mark.parametrize("charges_fc, wrong", [((-0.5, -0.5), 2), ((0.5, -0.5), 1), ((-0.5, 0.5), 1)])
+def test_wrong_senses_of_two_struck_nodes_are_counted(tmp_path, monkeypatch, charges_fc, wrong):
+    monkeypatch.setattr(strike, "run_deck", fake_run_deck(dict(zip(("n1", "n2"), charges_fc))))
+    result = strike.strike(tmp_path / "run", STANDIN, "strike_standin", standin_corner(VDD, VDD),
+                           1, ["n1", "n2"], 500.0, {"n1": 1, "n2": 1})
+    assert result.wrong_sense == wrong
+
+
+def fake_ngspice(folder):
+    """An ngspice on PATH that outlasts any test time-out: a shell that waits on a 30 s sleep,
+    whose pid it writes beside the deck. Without a time-out the run ends, fails on its
+    missing values, and the test fails."""
+    tool = folder / "bin" / "ngspice"
+    tool.parent.mkdir(parents=True)
+    tool.write_text("#!/bin/sh\nsleep 30 &\necho $! > sleep.pid\nwait\n")
+    tool.chmod(0o755)
+    return tool.parent
+
+
+def ended(pid):
+    """Whether process pid is gone or a zombie, within 5 s."""
+    for _ in range(50):
+        status = Path(f"/proc/{pid}/status")
+        if not status.is_file() or "\nState:\tZ" in status.read_text():
+            return True
+        time.sleep(0.1)
+    return False
+
+
+def test_hung_run_is_stopped_and_fails_naming_its_deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path)}:{os.environ['PATH']}")
+    monkeypatch.setattr(strike, "RUN_TIMEOUT_S", 1.0)
+    start = time.monotonic()
+    with pytest.raises(strike.StrikeError) as error:
+        strike.strike(tmp_path / "run", STANDIN, "strike_standin", standin_corner(VDD, VDD), 1,
+                      ["n2"], 10.0, {"n2": 1})
+    assert time.monotonic() - start < 20
+    deck = tmp_path / "run" / "strike.sp"
+    assert str(error.value) == f"{deck}: ngspice did not end within the 1 s time-out and was stopped"
+    assert ended(int((tmp_path / "run" / "sleep.pid").read_text()))
+
+
+def test_time_out_passed_to_a_run_is_kept(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path)}:{os.environ['PATH']}")
+    deck = tmp_path / "run" / "hung.sp"
+    deck.parent.mkdir()
+    deck.write_text("* a deck that the fake ngspice never ends\n.end\n")
+    with pytest.raises(strike.StrikeError, match=f"^{re.escape(str(deck))}: .* 0.5 s time-out"):
+        strike.run_deck(deck, timeout_s=0.5)
+
+
+def test_time_out_is_many_times_the_slowest_run():
+    """2.1 s: the slowest run measured, an extracted dimpl_lattdice_1 struck on x0 and x2 at slow."""
+    assert 100 * 2.1 <= strike.RUN_TIMEOUT_S < math.inf
 
 
 def test_charge_error_is_a_magnitude_for_a_negative_request():
