@@ -18,6 +18,7 @@ from tests.cases import latdice_shared_driver
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import strike  # noqa: E402
+import strike_clock  # noqa: E402
 
 LATDICE = ROOT / "cells/dimpl_latdice_1/dimpl_latdice_1.cdl"
 SHARED = ROOT / "tests/cases/latdice_shared_driver.cdl"
@@ -314,6 +315,43 @@ def test_clock_signoff_entry_fails_on_a_garbled_vdd(tmp_path):
     assert run.returncode != 0
     assert run.stderr.strip().splitlines()[-1] == "error: SIGNOFF_VDD is not a number: 1.2V"
     assert not figure_lines(run.stdout)
+
+
+def clock_result(upset=0, error_pct=0.0, wrong_sense=0):
+    return strike.Result(upset, {}, {}, {}, error_pct, wrong_sense, 0.0)
+
+
+def clock_signoff(monkeypatch, tmp_path, results):
+    """strike_clock's signoff entry on `results` in place of its sweep; its printed figures."""
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(LATDICE))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    nodes = [(node, state) for state in strike_clock.STATES for node in strike_clock.CLOCK_NODES]
+    assert len(results) == len(nodes)
+    keyed = {("clock", "typ", node, state): result for (node, state), result in zip(nodes, results)}
+    monkeypatch.setattr(strike_clock, "sweep", lambda jobs, out, corners: (keyed, {}))
+    assert strike_clock.main(["--signoff", "dimpl_latdice_1"]) == 0
+
+
+@pytest.mark.parametrize("errors_pct", [(1.5, 0.25), (0.25, 1.5)])
+def test_clock_bench_reports_the_greatest_charge_error(monkeypatch, tmp_path, capsys, errors_pct):
+    results = [clock_result(error_pct=e) for e in errors_pct] + [clock_result(error_pct=0.5)] * 6
+    clock_signoff(monkeypatch, tmp_path, results)
+    assert "charge_error_pct = 1.5000" in capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("upsets", [(1, 0, 1, 0, 0, 0, 0, 1), (0, 1, 0, 0, 1, 1, 0, 0)])
+def test_clock_bench_counts_every_upset(monkeypatch, tmp_path, capsys, upsets):
+    wrong = tuple(reversed(upsets))
+    clock_signoff(monkeypatch, tmp_path, [clock_result(upset=u, wrong_sense=w) for u, w in zip(upsets, wrong)])
+    lines = capsys.readouterr().out.splitlines()
+    assert ("upsets = 3", "runs = 8", "wrong_sense_runs = 3") == tuple(
+        line for line in lines if line.split(" = ")[0] in ("upsets", "runs", "wrong_sense_runs"))
+    nodes = [f"{node}_d{state}" for state in strike_clock.STATES for node in strike_clock.CLOCK_NODES]
+    assert [f"{node}_upset = {u}" for node, u in zip(nodes, upsets)] == [
+        line for line in lines if line.split(" = ")[0].endswith("_upset")]
 
 
 @pytest.mark.parametrize("q_fc", [0.0, -500.0])
