@@ -145,9 +145,12 @@ def read_spacing():
         if not line.startswith("|"):
             break
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 7 or not re.fullmatch(r"[01]", cells[1]):
+        if (len(cells) != 7 or not re.fullmatch(r"\S+ \S+", cells[0]) or not re.fullmatch(r"[01]", cells[1])
+                or not re.fullmatch(r"[01] [01]", cells[2])):
             raise strike.StrikeError(f"{SPACING}: a row this bench does not read: {line}")
         pair, bit = tuple(cells[0].split()), int(cells[1])
+        if (pair, bit) in rows:
+            raise strike.StrikeError(f"{SPACING}: a second row for {cells[0]} at {bit}: {line}")
         rows[(pair, bit)] = Distance([int(level) for level in cells[2].split()], cells[4], cells[5], cells[6])
     missing = [f"{' '.join(pair)} at {bit}" for pair in itertools.combinations(NODES, 2) for bit in STATES
                if (pair, bit) not in rows]

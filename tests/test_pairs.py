@@ -104,9 +104,18 @@ def write_spacing_table(root, layout_bytes=b"a layout", table_digest=None, level
     table.write_text(spacing.table_text(measured, "python -m dimpl spacing"))
 
 
-def study_rows():
-    return [(pair, bit, [LEVELS[bit][n] for n in pair], 12.5)
+def study_rows(charges_fc=None):
+    """A row per pair and stored bit; charges_fc {(pair, bit): fC or None} or 12.5 fC for all."""
+    return [(pair, bit, [LEVELS[bit][n] for n in pair], 12.5 if charges_fc is None else charges_fc.get((pair, bit)))
             for pair in itertools.combinations(pairs.NODES, 2) for bit in pairs.STATES]
+
+
+def study_report(tmp_path, monkeypatch, rows, checks=None):
+    monkeypatch.chdir(tmp_path)
+    write_spacing_table(tmp_path)
+    monkeypatch.setattr(pairs, "ngspice_version", lambda: "45")
+    checks = checks or [SimpleNamespace(error_pct=0.01, wrong_sense=0)]
+    return pairs.report(rows, 3, checks, "0123456789ab", pairs.read_spacing()).splitlines()
 
 
 def test_spacing_table_of_the_current_layout_is_read(tmp_path, monkeypatch):
@@ -162,6 +171,81 @@ def test_distances_stand_beside_the_critical_charges(tmp_path, monkeypatch):
     digest = hashlib.sha256(b"a layout").hexdigest()[:12]
     assert (f"Distances: `python -m dimpl spacing`, table {pairs.SPACING}, layout {pairs.LAYOUT} "
             f"(sha256 {digest}).") in text
+
+
+@pytest.mark.parametrize("charges_fc", [(20.0, 12.5), (12.5, 20.0)])
+def test_report_gives_the_least_charge_of_a_pair(tmp_path, monkeypatch, charges_fc):
+    rows = study_rows({(("x0", "x1"), bit): q_fc for bit, q_fc in zip(pairs.STATES, charges_fc)})
+    lines = study_report(tmp_path, monkeypatch, rows)
+    start = lines.index("Pairs that upset within 1000 fC (either stored bit):")
+    assert lines[start + 2:start + 4] == ["1. x0 x1: from 12.5 fC", ""]
+
+
+@pytest.mark.parametrize("errors_pct", [(0.01, 0.03), (0.03, 0.01)])
+def test_report_gives_the_greatest_charge_error_and_every_wrong_sense(tmp_path, monkeypatch, errors_pct):
+    checks = [SimpleNamespace(error_pct=e, wrong_sense=w) for e, w in zip(errors_pct, (2, 1))]
+    lines = study_report(tmp_path, monkeypatch, study_rows(), checks)
+    assert ("6. Source check over all runs: charge integrated by ngspice against the closed form, "
+            "largest error 0.030 %; runs with the wrong sense: 3.") in lines
+
+
+@pytest.mark.parametrize("one_bit", [0, 1])
+def test_report_lists_the_pairs_that_upset_in_both_bits(tmp_path, monkeypatch, one_bit):
+    """x0 x1 and x2 x3 upset in both stored bits, x0 x2 in one bit only, the others in none."""
+    charges = {(("x0", "x1"), 0): 30.0, (("x0", "x1"), 1): 40.0, (("x0", "x2"), one_bit): 25.0,
+               (("x2", "x3"), 0): 50.0, (("x2", "x3"), 1): 35.0}
+    lines = study_report(tmp_path, monkeypatch, study_rows(charges))
+    assert "Pairs that upset in both stored bits: x0 x1, x2 x3." in lines
+    assert "1. x0 x2: from 25.0 fC" in lines
+
+
+@pytest.mark.parametrize("one_bit", [0, 1])
+def test_report_without_a_pair_that_upsets_in_both_bits_says_none(tmp_path, monkeypatch, one_bit):
+    lines = study_report(tmp_path, monkeypatch, study_rows({(("x0", "x2"), one_bit): 25.0}))
+    assert "Pairs that upset in both stored bits: none." in lines
+
+
+def test_report_without_an_upset_says_none(tmp_path, monkeypatch):
+    lines = study_report(tmp_path, monkeypatch, study_rows({}))
+    start = lines.index("Pairs that upset within 1000 fC (either stored bit):")
+    assert lines[start + 2] == "1. none"
+    assert "| x0 x1 | 0 | 1 0 | > 1000 | 1.000 | 0.500 | MA |" in lines
+
+
+SPACING_ROW = "| x2 x3 | 1 | 0 1 | 1 p+, 1 n+ | 2.000 | 1.500 | none |"
+
+
+@pytest.mark.parametrize("row", [
+    "| x2 x3 | 1 | 0 1 | 2.000 | 1.500 | none |",
+    "| x2 x3 | 1 | 0 1 | 1 p+, 1 n+ | 2.000 | 1.500 | none | none |",
+    "| x2 x3 | 2 | 0 1 | 1 p+, 1 n+ | 2.000 | 1.500 | none |",
+    "| x2 x3 | 1.0 | 0 1 | 1 p+, 1 n+ | 2.000 | 1.500 | none |",
+    "| x2 | 1 | 0 1 | 1 p+, 1 n+ | 2.000 | 1.500 | none |",
+    "| x2 x3 | 1 | 0 a | 1 p+, 1 n+ | 2.000 | 1.500 | none |",
+    "| x2 x3 | 1 | 0 1 0 | 1 p+, 1 n+ | 2.000 | 1.500 | none |",
+])
+def test_spacing_row_this_bench_does_not_read_fails(tmp_path, monkeypatch, row):
+    """Each row follows the whole table, so only the refusal of the row itself can fail."""
+    monkeypatch.chdir(tmp_path)
+    write_spacing_table(tmp_path)
+    table = tmp_path / pairs.SPACING
+    text = table.read_text()
+    assert text.count(SPACING_ROW + "\n") == 1
+    table.write_text(text.replace(SPACING_ROW + "\n", f"{SPACING_ROW}\n{row}\n"))
+    with pytest.raises(strike.StrikeError) as error:
+        pairs.read_spacing()
+    assert str(error.value) == f"{pairs.SPACING}: a row this bench does not read: {row}"
+
+
+def test_spacing_table_with_a_second_row_for_a_pair_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_spacing_table(tmp_path)
+    table = tmp_path / pairs.SPACING
+    row = SPACING_ROW.replace("2.000", "0.900")
+    table.write_text(table.read_text().replace(SPACING_ROW + "\n", f"{SPACING_ROW}\n{row}\n"))
+    with pytest.raises(strike.StrikeError) as error:
+        pairs.read_spacing()
+    assert str(error.value) == f"{pairs.SPACING}: a second row for x2 x3 at 1: {row}"
 
 
 def test_spacing_levels_unlike_the_strike_bench_fail(tmp_path, monkeypatch):
