@@ -86,6 +86,14 @@ def test_wrong_length_fails(check):
     assert "NMOS at (0.670, 0.750): L 0.140 um, not 0.130 um" in out
 
 
+@pytest.mark.parametrize("l_um", [0.12, 0.125])
+def test_short_length_fails(check, l_um):
+    code, out = check(with_gates([("NMOS", 0.60, 0.50, l_um)]), [("NMOS", 0.50)])
+    assert code == 1
+    assert f"L {l_um:.3f} um, not 0.130 um" in out
+    assert out.splitlines()[-1] == "check widths: FAIL (1 item)"
+
+
 def test_gate_of_neither_kind_fails(check):
     # a PMOS channel inside NWell with no pSD over it
     items = row_cell.row_items()
@@ -153,6 +161,39 @@ def test_cdl_count(tmp_path):
     # SPICE reads a T-line as a transmission line: it is refused, not counted as a MOS
     cdl.write_text(f".SUBCKT {CELL} A Y VDD VSS\nTN1 Y A VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1\n.ENDS\n")
     with pytest.raises(widths.CdlError, match="not an M-line"):
+        widths.cdl_fingers(cdl, CELL)
+
+
+def cdl_of(tmp_path, *devices):
+    cdl = tmp_path / "c.cdl"
+    cdl.write_text(f".SUBCKT {CELL} A Y VDD VSS\n" + "".join(line + "\n" for line in devices) + ".ENDS\n")
+    return cdl
+
+
+@pytest.mark.parametrize("factors", ["m=0 ng=1", "m=1 ng=0", "m=0 ng=0"])
+def test_cdl_device_of_no_finger_fails(tmp_path, factors):
+    # beside a device of one finger, so the sum stays above 0 and only this refusal can fail
+    bad = f"MN0 Y A VSS VSS sg13_lv_nmos {factors} w=0.50u l=0.13u"
+    cdl = cdl_of(tmp_path, bad, "MP0 Y A VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1")
+    with pytest.raises(widths.CdlError) as error:
+        widths.cdl_fingers(cdl, CELL)
+    assert str(error.value) == f"{cdl}:2: ng x m below 1: {bad}"
+
+
+@pytest.mark.parametrize("factors", ["m=1 ng=2.5", "m=1.5 ng=2", "m=two ng=1"])
+def test_cdl_device_of_fractional_fingers_fails(tmp_path, factors):
+    bad = f"MN0 Y A VSS VSS sg13_lv_nmos {factors} w=0.50u l=0.13u"
+    cdl = cdl_of(tmp_path, bad, "MP0 Y A VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1")
+    with pytest.raises(widths.CdlError) as error:
+        widths.cdl_fingers(cdl, CELL)
+    assert str(error.value) == f"{cdl}:2: ng or m is not a whole number: {bad}"
+
+
+@pytest.mark.xfail(strict=True, reason="cdl_fingers checks only the product ng x m, so m=-1 ng=-1 "
+                   "counts as one finger")
+def test_cdl_device_of_two_negative_factors_fails(tmp_path):
+    cdl = cdl_of(tmp_path, "MN0 Y A VSS VSS sg13_lv_nmos m=-1 ng=-1 w=0.50u l=0.13u")
+    with pytest.raises(widths.CdlError):
         widths.cdl_fingers(cdl, CELL)
 
 
