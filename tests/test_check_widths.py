@@ -109,6 +109,15 @@ def test_missing_gds_fails(check, tmp_path):
     assert f"{CELL}: cannot measure: no GDS at {tmp_path / 'gds' / CELL}.gds" in out
 
 
+def test_gds_without_the_cell_fails(check, tmp_path):
+    row_cell.write_gds(tmp_path / "gds" / f"{CELL}.gds", "dimpl_other_1", with_gates([("NMOS", 0.60, 0.50)]))
+    row_cell.write_cdl(tmp_path / "cdl" / f"{CELL}.cdl", CELL, [("NMOS", 0.50)])
+    code, out = check(None, None)
+    assert code == 1
+    assert f"{CELL}: cannot measure: {tmp_path / 'gds' / CELL}.gds holds no cell {CELL}" in out.splitlines()
+    assert out.splitlines()[-1] == "check widths: FAIL (1 item)"
+
+
 def test_garbled_gds_fails(check, tmp_path):
     check(with_gates([("NMOS", 0.60, 0.50)]), [("NMOS", 0.50)])
     gds = tmp_path / "gds" / f"{CELL}.gds"

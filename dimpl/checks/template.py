@@ -109,9 +109,9 @@ def rail(frame, width, net, y_um):
     shapes = list(pins.each())
     if not (len(shapes) == 1 and shapes[0].is_box() and shapes[0].bbox() == strip):
         failures.append((f"{net} rail pin ({frame.pin})", f"box {frame.box(strip)}", frame.describe(pins)))
-    names = [name for name, point in labels(frame.layout, frame.cell, frame.text) if strip.contains(point)]
-    if net not in names:
-        failures.append((f"{net} rail label ({frame.text})", f"{net} on the rail", ", ".join(names) or "none"))
+    names = sorted(name for name, point in labels(frame.layout, frame.cell, frame.text) if strip.contains(point))
+    if names != [net]:
+        failures.append((f"{net} rail label ({frame.text})", f"one label, {net}, on the rail", ", ".join(names) or "none"))
     return failures
 
 
@@ -205,10 +205,10 @@ def signal_pins(frame, width, pin_size_um):
     texts = labels(frame.layout, frame.cell, frame.text)
     failures = []
     for polygon in pins.each():
-        names = [name for name, point in texts if polygon.inside(point)]
+        names = sorted(name for name, point in texts if polygon.inside(point))
         item = " ".join(["pin"] + names[:1] + ["at", frame.box(polygon.bbox())])
-        if not names:
-            failures.append((item, f"a {frame.text} label on the pin", "none"))
+        if len(names) != 1:
+            failures.append((item, f"one {frame.text} label on the pin", ", ".join(names) or "none"))
         off = db.Region(polygon) - metal
         if not off.is_empty():
             failures.append((item, f"on {frame.metal}", f"off it: {frame.describe(off)}"))
