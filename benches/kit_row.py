@@ -12,6 +12,10 @@ from dimpl import tech
 from dimpl import template as row
 
 
+class KitRowError(Exception):
+    """The kit's LEF or GDS is missing, or holds something this bench does not read."""
+
+
 def nm(um):
     return round(um * 1000)
 
@@ -39,30 +43,77 @@ def drawn_boxes(layout, cell, name):
     return sorted(found)
 
 
-def main():
-    library = tech.kit_root() / "libs.ref" / "sg13g2_stdcell"
-    lef = (library / "lef" / "sg13g2_stdcell.lef").read_text()
-    sizes = dict(re.findall(r"(?ms)^MACRO (\S+)\s.*?^\s*SIZE ([\d.]+) BY", lef))
-    if not sizes:
-        print("error: no MACRO with a SIZE in the kit's LEF", file=sys.stderr)
-        return 1
+def macro_widths(path):
+    """{macro: width in um} of every MACRO of the LEF at path, each from its one SIZE line."""
+    if not path.is_file():
+        raise KitRowError(f"no LEF at {path}")
+    text = path.read_text()
+    names = re.findall(r"(?m)^MACRO[ \t]+(\S+)[ \t]*$", text)
+    # Only MACRO lines at column 0 are read. PROPERTYDEFINITIONS holds indented ones that name properties.
+    unread = [line.strip() for line in re.findall(r"(?m)^MACRO\b.*$", text)
+              if not re.fullmatch(r"MACRO[ \t]+\S+[ \t]*", line)]
+    if unread:
+        raise KitRowError(f"{path}: a MACRO line this bench does not read: {unread[0]}")
+    if not names:
+        raise KitRowError(f"no MACRO in {path}")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise KitRowError(f"{path}: MACRO {', '.join(twice)} more than once")
+    widths = {}
+    for name in names:
+        block = re.search(rf"(?ms)^MACRO[ \t]+{re.escape(name)}[ \t]*$(.*?)^END[ \t]+{re.escape(name)}[ \t]*$", text)
+        if block is None:
+            raise KitRowError(f"{path}: MACRO {name} has no END {name}")
+        sizes = re.findall(r"(?m)^[ \t]*(SIZE\b.*?)\s*$", block[1])
+        if len(sizes) != 1:
+            raise KitRowError(f"{path}: MACRO {name} has {len(sizes)} SIZE lines, not one")
+        size = re.fullmatch(r"SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+\d+(?:\.\d+)?\s*;", sizes[0])
+        if size is None:
+            raise KitRowError(f"{path}: MACRO {name}: a SIZE line this bench does not read: {sizes[0]}")
+        widths[name] = float(size[1])
+    return widths
+
+
+def read_gds(path):
+    if not path.is_file():
+        raise KitRowError(f"no GDS at {path}")
     layout = db.Layout()
-    layout.read(str(library / "gds" / "sg13g2_stdcell.gds"))
-    template = row.load()
-    same = []
-    for name, width_um in sizes.items():
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise KitRowError(f"unreadable GDS {path}: {error}") from None
+    return layout
+
+
+def compare(library, template):
+    """(macro count, macros drawn as the row, lines naming the ones that differ)."""
+    widths = macro_widths(library / "lef" / "sg13g2_stdcell.lef")
+    gds = library / "gds" / "sg13g2_stdcell.gds"
+    layout = read_gds(gds)
+    same, differ_lines = [], []
+    for name, width_um in widths.items():
         cell = layout.cell(name)
         if cell is None:
-            print(f"error: {name} is in the kit's LEF, not in its GDS", file=sys.stderr)
-            return 1
-        want = expected_boxes(template, round(float(width_um) * 1000))
+            raise KitRowError(f"{name} is in the kit's LEF, not in its GDS {gds}")
+        want = expected_boxes(template, nm(width_um))
         differ = [layer for layer, boxes in want.items()
                   if drawn_boxes(layout, cell, layer) != boxes]
         if differ:
-            print(f"{name}: differs in {' and '.join(differ)}")
+            differ_lines.append(f"{name}: differs in {' and '.join(differ)}")
         else:
             same.append(name)
-    print(f"kit_macros = {len(sizes)}")
+    return len(widths), same, differ_lines
+
+
+def main():
+    try:
+        count, same, differ_lines = compare(tech.kit_root() / "libs.ref" / "sg13g2_stdcell", row.load())
+    except (KitRowError, tech.KitError, row.TemplateError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for line in differ_lines:
+        print(line)
+    print(f"kit_macros = {count}")
     print(f"same_nwell_and_psd = {len(same)}")
     return 0
 
