@@ -98,7 +98,11 @@ def study():
 
 
 def ngspice_version():
-    out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    try:
+        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True,
+                             timeout=strike.RUN_TIMEOUT_S).stdout
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise strike.StrikeError(f"ngspice -v: {error}") from None
     for line in out.splitlines():
         if "ngspice-" in line:
             return line.split("ngspice-")[1].split()[0].strip(" :")

@@ -2,6 +2,7 @@
 and its committed report."""
 import hashlib
 import itertools
+import os
 import re
 import sys
 from pathlib import Path
@@ -246,6 +247,24 @@ def test_spacing_table_with_a_second_row_for_a_pair_fails(tmp_path, monkeypatch)
     with pytest.raises(strike.StrikeError) as error:
         pairs.read_spacing()
     assert str(error.value) == f"{pairs.SPACING}: a second row for x2 x3 at 1: {row}"
+
+
+@pytest.mark.parametrize("tool, says", [
+    ("#!/bin/sh\nexec sleep 30\n", "ngspice -v: Command '['ngspice', '-v']' timed out after 0.5 seconds"),
+    ("#!/bin/sh\necho ngspice\n", "ngspice -v names no version"),
+    (None, "ngspice -v: [Errno 2] No such file or directory: 'ngspice'"),
+])
+def test_ngspice_version_that_cannot_be_read_fails(tmp_path, monkeypatch, tool, says):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    if tool:
+        (folder / "ngspice").write_text(tool)
+        (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}" if tool else str(folder))
+    monkeypatch.setattr(strike, "RUN_TIMEOUT_S", 0.5)
+    with pytest.raises(strike.StrikeError) as error:
+        pairs.ngspice_version()
+    assert str(error.value) == says
 
 
 def test_spacing_levels_unlike_the_strike_bench_fail(tmp_path, monkeypatch):
