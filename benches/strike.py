@@ -6,6 +6,7 @@ I(t) = I0 (exp(-t/ta) - exp(-t/tb)) into each struck node, in ngspice EXP(0 I0 t
 Q = I0 (ta - tb). A node at 1 loses the charge to VSS (an n+ drain), a node at 0 gains it
 from VDD (a p+ drain). The deck judges an upset 2 ns after the pulse start: Q further than
 VDD/2 from where it was. Each deck is one ngspice process, one thread, in its own folder.
+A run that has not ended after RUN_TIMEOUT_S is stopped and fails, naming its deck.
 
 The inner nodes reach the top level as extra ports: the subcircuit's .SUBCKT line is
 rewritten, nothing else in it changes (device lines are only called as X: the kit's
