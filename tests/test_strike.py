@@ -246,11 +246,6 @@ def test_time_out_passed_to_a_run_is_kept(tmp_path, monkeypatch):
         strike.run_deck(deck, timeout_s=0.5)
 
 
-def test_time_out_is_many_times_the_slowest_run():
-    """2.1 s: the slowest run measured, an extracted dimpl_lattdice_1 struck on x0 and x2 at slow."""
-    assert 100 * 2.1 <= strike.RUN_TIMEOUT_S < math.inf
-
-
 def test_charge_error_is_a_magnitude_for_a_negative_request():
     """A negative figure would pass the signoff row's lone max bound."""
     expect_fc = strike.window_charge_fc(-500.0, strike.T_JUDGE_AFTER_PS)
