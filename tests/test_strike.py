@@ -188,7 +188,8 @@ def test_larger_charge_error_of_two_struck_nodes_is_reported(tmp_path, monkeypat
     (1, 0.5, 0), (1, -0.5, 1), (0, -0.5, 0), (0, 0.5, 1), (1, 0.0, 1), (0, 0.0, 1),
 ])
 def test_charge_against_the_level_counts_a_wrong_sense(tmp_path, monkeypatch, level, charge_fc, wrong):
-    """A node at 1 must lose charge (out of it, +) and a node at 0 gain it (-); none is wrong."""
+    """A node at 1 must lose charge (out of it, +) and a node at 0 gain it (-). No charge at all
+    is wrong too."""
     monkeypatch.setattr(strike, "run_deck", fake_run_deck({"n2": charge_fc}))
     result = strike.strike(tmp_path / "run", STANDIN, "strike_standin", standin_corner(VDD, VDD),
                            1, ["n2"], 500.0, {"n2": level})
@@ -317,7 +318,7 @@ def clock_result(upset=0, error_pct=0.0, wrong_sense=0):
 
 
 def clock_signoff(monkeypatch, tmp_path, results):
-    """strike_clock's signoff entry on `results` in place of its sweep; its printed figures."""
+    """Run strike_clock's signoff entry with `results` in place of its sweep."""
     monkeypatch.setenv("SIGNOFF_NETLIST", str(LATDICE))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
