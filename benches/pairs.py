@@ -98,7 +98,11 @@ def study():
 
 
 def ngspice_version():
-    out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    try:
+        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True,
+                             timeout=strike.RUN_TIMEOUT_S).stdout
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise strike.StrikeError(f"ngspice -v: {error}") from None
     for line in out.splitlines():
         if "ngspice-" in line:
             return line.split("ngspice-")[1].split()[0].strip(" :")
@@ -145,9 +149,12 @@ def read_spacing():
         if not line.startswith("|"):
             break
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 7 or not re.fullmatch(r"[01]", cells[1]):
+        if (len(cells) != 7 or not re.fullmatch(r"\S+ \S+", cells[0]) or not re.fullmatch(r"[01]", cells[1])
+                or not re.fullmatch(r"[01] [01]", cells[2])):
             raise strike.StrikeError(f"{SPACING}: a row this bench does not read: {line}")
         pair, bit = tuple(cells[0].split()), int(cells[1])
+        if (pair, bit) in rows:
+            raise strike.StrikeError(f"{SPACING}: a second row for {cells[0]} at {bit}: {line}")
         rows[(pair, bit)] = Distance([int(level) for level in cells[2].split()], cells[4], cells[5], cells[6])
     missing = [f"{' '.join(pair)} at {bit}" for pair in itertools.combinations(NODES, 2) for bit in STATES
                if (pair, bit) not in rows]
