@@ -68,15 +68,9 @@ def build(cell, config):
 
 
 def reference(cell):
-    """(kit cell, area um2) from [reference] of cells/CELL/CELL.toml."""
-    found = project.cell_settings(cell).get("reference")
-    where = f"cells/{cell}/{cell}.toml"
-    if not isinstance(found, dict) or not isinstance(found.get("cell"), str) or not found["cell"]:
-        raise MeasureError(f"{where} names no kit cell in [reference] cell")
-    area = found.get("area_um2")
-    if isinstance(area, bool) or not isinstance(area, (int, float)) or not area > 0:
-        raise MeasureError(f"{where}: [reference] area_um2 is not a positive number: {area!r}")
-    return found["cell"], float(area)
+    """(kit cell, area um2) from [reference] of cells/CELL/CELL.toml, which the schema checks."""
+    found = project.cell_settings(cell)["reference"]
+    return found["cell"], float(found["area_um2"])
 
 
 def metal_figures(gds, cell):

@@ -179,31 +179,34 @@ def cdl_of(tmp_path, *devices):
     return cdl
 
 
-@pytest.mark.parametrize("factors", ["m=0 ng=1", "m=1 ng=0", "m=0 ng=0"])
-def test_cdl_device_of_no_finger_fails(tmp_path, factors):
+@pytest.mark.parametrize("factors, refused", [("m=0 ng=1", "m: '0'"), ("m=1 ng=0", "ng: '0'"),
+                                               ("m=0 ng=0", "ng: '0'")])
+def test_cdl_device_of_no_finger_fails(tmp_path, factors, refused):
     # beside a device of one finger, so the sum stays above 0 and only this refusal can fail
     bad = f"MN0 Y A VSS VSS sg13_lv_nmos {factors} w=0.50u l=0.13u"
     cdl = cdl_of(tmp_path, bad, "MP0 Y A VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1")
     with pytest.raises(widths.CdlError) as error:
         widths.cdl_fingers(cdl, CELL)
-    assert str(error.value) == f"{cdl}:2: ng x m below 1: {bad}"
+    name, value = refused.split(": ")
+    assert str(error.value) == f"{cdl}, line 2: MN0: {name} is not a whole number of at least 1: {value}"
 
 
-@pytest.mark.parametrize("factors", ["m=1 ng=2.5", "m=1.5 ng=2", "m=two ng=1"])
-def test_cdl_device_of_fractional_fingers_fails(tmp_path, factors):
+@pytest.mark.parametrize("factors, refused", [("m=1 ng=2.5", "ng: '2.5'"), ("m=1.5 ng=2", "m: '1.5'"),
+                                               ("m=two ng=1", "m: 'two'")])
+def test_cdl_device_of_fractional_fingers_fails(tmp_path, factors, refused):
     bad = f"MN0 Y A VSS VSS sg13_lv_nmos {factors} w=0.50u l=0.13u"
     cdl = cdl_of(tmp_path, bad, "MP0 Y A VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1")
     with pytest.raises(widths.CdlError) as error:
         widths.cdl_fingers(cdl, CELL)
-    assert str(error.value) == f"{cdl}:2: ng or m is not a whole number: {bad}"
+    name, value = refused.split(": ")
+    assert str(error.value) == f"{cdl}, line 2: MN0: {name} is not a whole number of at least 1: {value}"
 
 
-@pytest.mark.xfail(strict=True, reason="cdl_fingers checks only the product ng x m, so m=-1 ng=-1 "
-                   "counts as one finger")
 def test_cdl_device_of_two_negative_factors_fails(tmp_path):
     cdl = cdl_of(tmp_path, "MN0 Y A VSS VSS sg13_lv_nmos m=-1 ng=-1 w=0.50u l=0.13u")
-    with pytest.raises(widths.CdlError):
+    with pytest.raises(widths.CdlError) as error:
         widths.cdl_fingers(cdl, CELL)
+    assert "is not a whole number of at least 1: '-1'" in str(error.value)
 
 
 @pytest.mark.parametrize("other", ["sg13g2_inv_1", f"{CELL}0", None])

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dimpl import build, spacing
+from dimpl import build, project, spacing
 from dimpl import template as row
 from dimpl.pcells import cells, finish, library, place, route
 from dimpl.pcells import rules as r
@@ -432,19 +432,23 @@ def test_reference_of_the_latch_is_read():
 
 
 @pytest.mark.parametrize("text, message", [
-    ("", "names no kit cell"),
-    ("[reference]\narea_um2 = 30.8448\n", "names no kit cell"),
-    ("[reference]\ncell = \"sg13g2_dlhq_1\"\n", "area_um2 is not a positive number"),
-    ("[reference]\ncell = \"sg13g2_dlhq_1\"\narea_um2 = \"30\"\n", "area_um2 is not a positive number"),
-    ("[reference]\ncell = \"sg13g2_dlhq_1\"\narea_um2 = 0\n", "area_um2 is not a positive number"),
+    ("", "has no [reference] table"),
+    ("[reference]\narea_um2 = 30.8448\n", "[reference] cell is missing"),
+    ("[reference]\ncell = \"sg13g2_dlhq_1\"\n", "[reference] area_um2 is missing"),
+    ("[reference]\ncell = \"sg13g2_dlhq_1\"\narea_um2 = \"30\"\n",
+     "[reference] area_um2 must be a positive number, not '30'"),
+    ("[reference]\ncell = \"sg13g2_dlhq_1\"\narea_um2 = 0\n", "[reference] area_um2 must be a positive number, not 0"),
 ])
 def test_missing_or_garbled_reference_fails(tmp_path, monkeypatch, text, message):
+    described = (ROOT / "cells" / LATCH / f"{LATCH}.toml").read_text()
+    described = re.sub(r"\[reference\]\ncell = .*\narea_um2 = .*\n", "", described)
     folder = tmp_path / "cells" / "x_1"
     folder.mkdir(parents=True)
-    (folder / "x_1.toml").write_text('family = "latch"\n' + text)
+    (folder / "x_1.toml").write_text(described + text)
     monkeypatch.chdir(tmp_path)
-    with pytest.raises(build.MeasureError, match=message):
+    with pytest.raises(project.ConfigError) as error:
         build.reference("x_1")
+    assert str(error.value).endswith(message)
 
 
 def metal_case(tmp_path, metal2, pins):

@@ -50,6 +50,10 @@ def write_kit(root, macros, lef=None):
     layers = root / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
     layers.mkdir(parents=True)
     (layers / "sg13g2.lyp").symlink_to(tech.layer_properties_file())
+    # the template loader reads the kit's rule values
+    rules = root / "ihp-sg13g2" / row.RULE_VALUES
+    rules.parent.mkdir(parents=True)
+    rules.symlink_to(tech.kit_root() / row.RULE_VALUES)
     return library
 
 

@@ -373,8 +373,8 @@ def test_unknown_construct_fails(generate, old, new, phrase):
 
 
 @pytest.mark.parametrize("family, phrase", [
-    ('family = "flip-flop"', "family 'flip-flop' is not known to dimpl/verilog.py"),
-    ("", "family None is not known"),
+    ('family = "flip-flop"', "family 'flip-flop' is none of latch"),
+    ("", "family is missing"),
 ])
 def test_unknown_family_fails(tmp_path, monkeypatch, capsys, family, phrase):
     (tmp_path / "signoff").mkdir()
