@@ -181,7 +181,11 @@ def main(config, out_dir, cells=()):
     if unknown:
         print(f"dimpl lef: FAIL: {' '.join(unknown)} not in [library] cells of {config}", file=sys.stderr)
         return 1
-    site = template.load()["site"]["name"]
+    try:
+        site = template.load()["site"]["name"]
+    except template.TemplateError as error:
+        print(f"dimpl lef: FAIL: {error}", file=sys.stderr)
+        return 1
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     failed = 0
@@ -190,7 +194,7 @@ def main(config, out_dir, cells=()):
         gds = project.layout_path(cell, config)
         try:
             text = abstract(cell, gds, project.schematic_path(cell, config), site)
-        except (LefError, ReadError, tech.KitError) as error:
+        except (LefError, ReadError, tech.KitError, template.TemplateError) as error:
             # a stale abstract must not outlive the layout that failed
             target.unlink(missing_ok=True)
             print(f"dimpl lef: FAIL: {cell} ({gds}): {error}", file=sys.stderr)

@@ -2,10 +2,13 @@
 Each case writes the project's template with one value changed to tmp_path and loads it."""
 import json
 import tomllib
+from pathlib import Path
 
 import pytest
 
-from dimpl import template
+from dimpl import cli, template
+
+ROOT = Path(__file__).resolve().parents[1]
 
 REAL = tomllib.loads(template.TEMPLATE.read_text())
 
@@ -284,3 +287,22 @@ def test_unset_pdk_root_fails(tmp_path, kit, monkeypatch):
     with pytest.raises(template.TemplateError,
                        match="the kit's rule values cannot be read: PDK_ROOT is not set"):
         template.load(written(tmp_path, {}))
+
+
+@pytest.mark.parametrize("command", ["lef", "check widths", "check template"])
+def test_each_reader_of_a_refused_template_fails_and_names_it(tmp_path, monkeypatch, capsys, command):
+    path = written(tmp_path, {"rails.vss_y_um": [-0.223, 0.22]})
+    with pytest.raises(template.TemplateError) as error:
+        template.load(path)
+    refusal = str(error.value)
+
+    def load(path=None):
+        raise template.TemplateError(refusal)
+
+    monkeypatch.setattr(template, "load", load)
+    monkeypatch.chdir(ROOT)
+    out_folder = ["--out", str(tmp_path / "lef")] if command == "lef" else []
+    code = cli.main([*command.split(), "--config", "signoff/dimpl.toml", *out_folder])
+    out = capsys.readouterr()
+    assert code == 1
+    assert refusal in out.out + out.err

@@ -111,7 +111,7 @@ def main(config=project.CONFIG, cells=()):
         cells = list(cells) or known
         tid = row.load()["tid"]
         tech.layer_table()
-    except (project.ConfigError, tech.KitError, KeyError) as error:
+    except (project.ConfigError, row.TemplateError, tech.KitError, KeyError) as error:
         print(f"check widths: FAIL (cannot run: {type(error).__name__}: {error})")
         return 1
     failed = 0
