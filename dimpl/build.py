@@ -149,7 +149,7 @@ HEADER = ("| cell | build CPU s | size um | area um2 | kit cell | area ratio | M
 
 def main(config, cells=()):
     try:
-        cells = list(cells) or project.cells(config)
+        cells = project.chosen(cells, config)
     except project.ConfigError as error:
         print(f"dimpl build: FAIL: {error}", file=sys.stderr)
         return 1

@@ -2,28 +2,6 @@
 import argparse
 import sys
 
-from dimpl import project
-
-
-def unknown_cells(config, names):
-    """The names that are not in [library] cells of the configuration."""
-    known = project.cells(config)
-    return [name for name in names if name not in known]
-
-
-def spacing_cells(argv):
-    """(config, cells) of a `dimpl spacing` command line.
-
-    dimpl/spacing.py parses its own options. Those that take a value are named here too, or
-    their values would be read as cell names.
-    """
-    parser = argparse.ArgumentParser(add_help=False)
-    parser.add_argument("--config", default=str(project.CONFIG))
-    parser.add_argument("--out")
-    parser.add_argument("--netlist")
-    parser.add_argument("cells", nargs="*")
-    args, _ = parser.parse_known_args(argv)
-    return args.config, args.cells
 
 
 def main(argv=None):
@@ -38,16 +16,6 @@ def main(argv=None):
         return job.main(argv[1:])
     if argv and argv[0] == "spacing":
         from dimpl import spacing as job
-        try:
-            config, cells = spacing_cells(argv[1:])
-            unknown = unknown_cells(config, cells)
-        except project.ConfigError as error:
-            print(f"dimpl spacing: FAIL: {error}", file=sys.stderr)
-            return 1
-        if unknown:
-            print(f"dimpl spacing: FAIL: {' '.join(unknown)} not in [library] cells of {config}",
-                  file=sys.stderr)
-            return 1
         return job.main(argv[1:])
 
     parser = argparse.ArgumentParser(prog="dimpl", description=__doc__)
@@ -79,11 +47,6 @@ def main(argv=None):
     try:
         if args.command == "build":
             from dimpl import build as job
-            unknown = unknown_cells(args.config, args.cells)
-            if unknown:
-                print(f"dimpl build: FAIL: {' '.join(unknown)} not in [library] cells of {args.config}",
-                      file=sys.stderr)
-                return 1
             return job.main(args.config, args.cells)
         if args.command == "lef":
             from dimpl import lef as job

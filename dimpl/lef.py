@@ -176,20 +176,16 @@ def abstract(cell, gds_path, cdl_path, site):
 def main(config, out_dir, cells=()):
     """Write OUT_DIR/CELL.lef for each named cell, by default each cell of the configuration;
     1 if any cell fails or a name is not in [library] cells."""
-    known = project.cells(config)
-    unknown = [cell for cell in cells if cell not in known]
-    if unknown:
-        print(f"dimpl lef: FAIL: {' '.join(unknown)} not in [library] cells of {config}", file=sys.stderr)
-        return 1
     try:
+        cells = project.chosen(cells, config)
         site = template.load()["site"]["name"]
-    except template.TemplateError as error:
+    except (project.ConfigError, template.TemplateError) as error:
         print(f"dimpl lef: FAIL: {error}", file=sys.stderr)
         return 1
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     failed = 0
-    for cell in cells or known:
+    for cell in cells:
         target = out / f"{cell}.lef"
         gds = project.layout_path(cell, config)
         try:

@@ -36,6 +36,15 @@ def cells(config=CONFIG):
     return list(library(config)["cells"])
 
 
+def chosen(names, config=CONFIG):
+    """The named cells, or every cell of [library] cells where none is named."""
+    known = cells(config)
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise ConfigError(f"{' '.join(unknown)} not in [library] cells of {config}")
+    return list(names) or known
+
+
 def layout_path(cell, config=CONFIG):
     return Path(library(config)["layout"].format(cell=cell))
 

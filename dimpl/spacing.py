@@ -406,7 +406,7 @@ def extracted_devices(netlists, cell):
 
 def run(config, out, cells, netlists, command):
     results = []
-    for cell in cells or project.cells(config):
+    for cell in project.chosen(cells, config):
         measured = measure(cell, project.layout_path(cell, config), project.schematic_path(cell, config))
         if netlists:
             check_extracted(netlists, measured)

@@ -394,10 +394,7 @@ def main(argv):
     args = parser.parse_args(argv)
 
     try:
-        known = project.cells(args.config)
-        unknown = [cell for cell in args.cells if cell not in known]
-        if unknown:
-            raise VerilogError(f"{' '.join(unknown)} not in [library] cells of {args.config}")
+        cells = project.chosen(args.cells, args.config)
         library = read_liberty(args.lib)
     except (VerilogError, project.ConfigError) as error:
         print(f"dimpl verilog: FAIL: {error}", file=sys.stderr)
@@ -406,7 +403,7 @@ def main(argv):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     failed = 0
-    for cell in args.cells or known:
+    for cell in cells:
         target = out / f"{cell}.v"
         try:
             family = project.cell_settings(cell).get("family")

@@ -253,11 +253,7 @@ def check_cell(name, path, template, pin_size_um):
 
 def main(config=project.CONFIG, cells=()):
     try:
-        known = project.cells(config)
-        unknown = [name for name in cells if name not in known]
-        if unknown:
-            raise project.ConfigError(f"{' '.join(unknown)} not in [library] cells of {config}")
-        cells = list(cells) or known
+        cells = project.chosen(cells, config)
         template = row.load()
         pin_size_um = (row.pin_min_width_um(template), row.pin_min_height_um(template))
         tech.layer_table()

@@ -104,11 +104,7 @@ def check_cell(name, gds_path, cdl_path, tid):
 
 def main(config=project.CONFIG, cells=()):
     try:
-        known = project.cells(config)
-        unknown = [name for name in cells if name not in known]
-        if unknown:
-            raise project.ConfigError(f"{' '.join(unknown)} not in [library] cells of {config}")
-        cells = list(cells) or known
+        cells = project.chosen(cells, config)
         tid = row.load()["tid"]
         tech.layer_table()
     except (project.ConfigError, row.TemplateError, tech.KitError, KeyError) as error:
