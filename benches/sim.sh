@@ -12,7 +12,7 @@ usage() {
   cat >&2 <<'END'
 usage, from the project root:
   sh benches/sim.sh [--cell NAME] [--schematic FILE] [--extracted] [--out DIR]
-                    DECK CORNER [DEVICE=W_UM[:NG] ...]
+                    [--param NAME=VALUE ...] DECK CORNER [DEVICE=W_UM[:NG] ...]
     --cell NAME       simulate cells/NAME/NAME.cdl (default dimpl_latdice_1); the deck must
                       include NAME.sp
     --schematic FILE  simulate FILE, a CDL that defines NAME (the study variants in
@@ -20,11 +20,15 @@ usage, from the project root:
     --extracted       simulate build/extracted/NAME.spice, from signoff extract; RUN ends in
                       _ext; no width overrides
     --out DIR         make the run folder in DIR instead of build/sim
+    --param NAME=VALUE  set the deck's parameter NAME to VALUE (a number with an optional
+                      SPICE scale letter: 0.5n); the deck must set its own value of NAME
+                      before its .include run.inc, and the run's value follows in run.inc
     DECK              a deck in benches/, without .sp
     CORNER            typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C),
                       sf (mos_sf, 1.08 V, 125 C) or sfc (mos_sf, 1.08 V, -40 C)
     DEVICE=W_UM[:NG]  total width, and optionally fingers, of one CDL device in the run's copy
-  RUN is DECK_CORNER, then _ext or the schematic's name, then _device_wW[_ngN] per override.
+  RUN is DECK_CORNER, then _ext or the schematic's name, then _name_VALUE per parameter
+  (a point in VALUE becomes p), then _device_wW[_ngN] per override.
   Every deck prints a line fails = N, and a run whose log has none exits 1.
 END
   exit 2
@@ -34,14 +38,16 @@ cell=dimpl_latdice_1
 schematic=
 extracted=
 out=build/sim
+params=
 while :; do
   case ${1:-} in
-    --cell|--schematic|--out)
+    --cell|--schematic|--out|--param)
       [ $# -ge 2 ] || { echo "$1 needs a value" >&2; exit 2; }
       case $1 in
         --cell) cell=$2 ;;
         --schematic) schematic=$2 ;;
         --out) out=$2 ;;
+        --param) params="$params $2" ;;
       esac
       shift 2 ;;
     --extracted) extracted=1; shift ;;
@@ -91,7 +97,24 @@ for o in "$@"; do
   echo "$o" | grep -Eq '^[A-Za-z][A-Za-z0-9]*=[0-9.]+(:[0-9]+)?$' || { echo "width override '$o' is not DEVICE=W_UM[:NG]" >&2; exit 2; }
 done
 
+# A .param line after the deck's own would silently win over the run's value in run.inc.
+seen=
+for p in $params; do
+  echo "$p" | grep -Eq '^[a-z][a-z0-9_]*=[0-9]+(\.[0-9]+)?[munpf]?$' || { echo "parameter '$p' is not NAME=VALUE" >&2; exit 2; }
+  name=${p%%=*}
+  case " $seen " in *" $name "*) echo "parameter $name is given twice" >&2; exit 2 ;; esac
+  seen="$seen $name"
+  awk -v name="$name" '
+    /^\.include run\.inc *$/ { included = 1 }
+    $0 ~ "^\\.param " name "=" { if (included) late = 1; else early = 1 }
+    END { exit !(early && !late) }' "benches/$deck.sp" ||
+    { echo "deck benches/$deck.sp does not set .param $name before its .include run.inc" >&2; exit 2; }
+done
+
 run=${deck}_${corner}${suffix}
+for p in $params; do
+  run=${run}_${p%%=*}_$(echo "${p#*=}" | tr . p)
+done
 for o in "$@"; do
   run=${run}_$(echo "${o%%=*}" | tr 'A-Z' 'a-z')_w$(echo "${o#*=}" | sed -e 's/:/_ng/' | tr . p)
 done
@@ -122,10 +145,13 @@ done
   echo ".lib $ngspice_dir/models/cornerMOSlv.lib $lib"
   echo ".param vdd=$vdd"
   echo ".temp $temp_c"
+  for p in $params; do
+    echo ".param $p"
+  done
 } > "$dir/run.inc"
 
 cd "$dir"
-echo "run = $run  corner = $corner ($lib, $vdd V, $temp_c C)${1:+  widths: $*}"
+echo "run = $run  corner = $corner ($lib, $vdd V, $temp_c C)${params:+  parameters:$params}${1:+  widths: $*}"
 ngspice -b "$deck.sp" > "$deck.log" 2>&1 || { tail -20 "$deck.log"; exit 1; }
 grep -E '^[a-z0-9_]+ = ' "$deck.log"
 grep -Eq '^fails = [0-9]+$' "$deck.log" || { echo "no fails line in $dir/$deck.log: the deck did not finish" >&2; exit 1; }

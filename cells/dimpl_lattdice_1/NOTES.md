@@ -250,7 +250,13 @@ dimpl_latdice_1's note, section 5, gives its figures beside sg13g2_dlhq_1 from t
    and 3.1 to 3.7 times the least pulse of dimpl_latdice_1.
 2. The leakage of the four states with GATE low is the DC operating point, where the
    floating p nodes sit at their settled level, as after a long hold (section 2). The two
-   states with GATE high leak 525 and 540 pW at typ.
+   states with GATE high leak 525 and 540 pW at typ. The leakage is not the current after a
+   write. A p node at 1 starts its hold at a level that depends on how long the latch was
+   open, and in a 1 us hold the current lies below the leakage after a long write and above
+   it after a short one. The study of the extracted netlist (dimpl_lattdice_1: the floating p
+   nodes in hold, extracted, section "Supply current after a short write") gives the current
+   at the end of a 1 us hold against the write length at typ and slow. After the shortest
+   writes that the Liberty allows it exceeds the goal of 1 uA at typ in both bits.
 3. D reaches both input-inverter fingers, which stand beside TG1 and TG2 at the two halves of
    the cell, and GATE both clock drivers, at the two ends. Their wiring and the wider
    first stages (MPA1 1.00 um, MPB1 1.04 um) make the larger input capacitances.

@@ -14,7 +14,8 @@ drawn layout, which carries the layout's devices and wiring capacitance. Each ru
 `sh benches/sim.sh --cell dimpl_lattdice_1 --extracted lattdice_hold CORNER` from the project
 root, and each table's header names its folder under build/sim. The typ corner is mos_tt at
 1.20 V and 25 C, the slow corner mos_ss at 1.08 V and 125 C. The deck writes each stored bit
-by a real write and holds it with D opposite, once for 1 us and once for 10 ms. A stored 1
+by a real write and holds it with D opposite, once for 1 us and once for 10 ms. The section on
+the current after a short write uses a second deck, which it describes. A stored 1
 leaves p0 and p2 at 1, a stored 0 leaves p1 and p3 at 1. The deck and the schematic's figures
 are described in dimpl_lattdice_1: device sizes, section 2.
 
@@ -120,10 +121,114 @@ netlist. The ratios use the supply currents of `lattdice_hold_typ_ext` and
 | dimpl_lattdice_1 at the end of the 1 us hold, times that leakage | 384 / 1439 | 89.3 / 193 |
 | dimpl_lattdice_1 after 10 ms, times that leakage | 696 / 705 | 6539 / 5201 |
 
+## Supply current after a short write
+
+A p node at 1 charges through its block transistor for as long as the latch is open with the
+new D, and the transistor passes the last part of a 1 only slowly. A shorter write therefore
+leaves the p nodes at 1 lower at the close, and the latch draws more current in hold. The hold
+deck above writes each bit in 2 ns. The deck `lattdice_hold_write` writes each bit with a
+given write length and holds it for 1 us.
+
+Each stored bit starts from the operating point with GATE high and D at the opposite bit, so
+the latch has held the opposite bit for long. D turns the write length before GATE falls and
+turns back 1 ns after the close. The write length runs from D's 50 % to GATE's falling 50 %,
+and the edges are those of the hold deck, 20..80 % in 50 ps. The current is the mean over the
+last 10 ns of the hold. The deck counts as a fail each x node or Q outside 10 % of VDD of its
+rail 10 ns after the close or at the end of the hold, each p node on the wrong side of VDD/2
+at the end of the hold, and each figure that was not measured. Each run is
+`sh benches/sim.sh --cell dimpl_lattdice_1 --extracted --param write=LENGTH lattdice_hold_write CORNER`
+from the project root, and each row of the tables names its folder under build/sim. The
+parameters write_one and write_zero set the two bits' write lengths apart. With the parameter
+pulse, GATE falls 1 ns after the operating point, so that the latch holds the opposite bit,
+and rises again pulse before the close.
+
+The Liberty allows a write when D's edge comes at least the setup of D against GATE's fall
+before the close and GATE stays high for at least the least GATE pulse. With GATE high from
+the operating point only the setup limits a write. The limits below are read from
+views/lib/dimpl_typ_1p20V_25C.lib and dimpl_slow_1p08V_125C.lib, cell dimpl_lattdice_1,
+interpolated linearly at the deck's 50 ps on both pins between the tables' first two index
+points (18.6 and 516 ps) and rounded up to the next picosecond. dimpl_lattdice_1: device
+sizes, section 6, gives the values at the first index.
+
+| Liberty limit at the deck's edges | typ | slow |
+|---|---|---|
+| setup of D's rise against GATE's fall, stored 1 | 0.462 ns | 0.711 ns |
+| setup of D's fall against GATE's fall, stored 0 | 0.334 ns | 0.486 ns |
+| least GATE pulse | 0.504 ns | 0.760 ns |
+
+At typ, current at the end of the 1 us hold:
+
+| write length | run | stored 1 | stored 0 | allowed by the typical Liberty | fails |
+|---|---|---|---|---|---|
+| 0.5 ns | `lattdice_hold_write_typ_ext_write_0p5n` | 875 nA | 1715 nA | yes, both bits | 0 |
+| 2 ns | `lattdice_hold_write_typ_ext_write_2n` | 151 nA | 564 nA | yes, both bits | 0 |
+| 10 ns | `lattdice_hold_write_typ_ext_write_10n` | 41.8 nA | 194 nA | yes, both bits | 0 |
+| 200 ns | `lattdice_hold_write_typ_ext_write_200n` | 4.9 nA | 24.5 nA | yes, both bits | 0 |
+
+At slow, current at the end of the 1 us hold:
+
+| write length | run | stored 1 | stored 0 | allowed by the slow Liberty | fails |
+|---|---|---|---|---|---|
+| 0.5 ns | `lattdice_hold_write_slow_ext_write_0p5n` | 5988 nA | 1958 nA | the stored 0 only | 3 |
+| 2 ns | `lattdice_hold_write_slow_ext_write_2n` | 177 nA | 450 nA | yes, both bits | 0 |
+| 10 ns | `lattdice_hold_write_slow_ext_write_10n` | 46.9 nA | 142 nA | yes, both bits | 0 |
+| 200 ns | `lattdice_hold_write_slow_ext_write_200n` | 6.9 nA | 19.2 nA | yes, both bits | 0 |
+
+The three fails of the 0.5 ns write at slow are p nodes at 1 below VDD/2 (0.54 V) at the end
+of the hold. They are p0 and p2 of the stored 1, at 0.409 and 0.454 V, whose write the slow
+Liberty does not allow, and p1 of the stored 0, at 0.519 V, whose write it allows. The latch
+keeps both bits.
+
+The shortest legal writes were run in three forms at each corner. In the first, D's edge
+comes the setup before the close with GATE high from the operating point, as in the tables
+above. In the second, GATE also stays high for only the least pulse. In the third, D turns
+20 ns before the close and GATE is high for the least pulse. Each command carries the
+parameters that its folder's name shows, for example `--param write_one=0.462n --param
+write_zero=0.334n --param pulse=0.504n` for the second form at typ.
+
+| corner, shortest legal write | run | stored 1 | stored 0 | fails |
+|---|---|---|---|---|
+| typ, D at the setup, GATE high from the operating point | `lattdice_hold_write_typ_ext_write_one_0p462n_write_zero_0p334n` | 1073 nA | 3017 nA | 0 |
+| typ, D at the setup, the least GATE pulse | `lattdice_hold_write_typ_ext_write_one_0p462n_write_zero_0p334n_pulse_0p504n` | 1390 nA | 2998 nA | 0 |
+| typ, D 20 ns before the close, the least GATE pulse | `lattdice_hold_write_typ_ext_write_20n_pulse_0p504n` | 1384 nA | 1873 nA | 0 |
+| slow, D at the setup, GATE high from the operating point | `lattdice_hold_write_slow_ext_write_one_0p711n_write_zero_0p486n` | 876 nA | 2048 nA | 1 |
+| slow, D at the setup, the least GATE pulse | `lattdice_hold_write_slow_ext_write_one_0p711n_write_zero_0p486n_pulse_0p760n` | 1364 nA | 2045 nA | 1 |
+| slow, D 20 ns before the close, the least GATE pulse | `lattdice_hold_write_slow_ext_write_20n_pulse_0p760n` | 1369 nA | 1198 nA | 0 |
+
+The fail of each run at slow with D at the setup is p1 of the stored 0, which ends the hold at
+0.515 V, below VDD/2.
+
+The goal of at most 1 uA per latch at typ is not met after every write that the Liberty
+allows. At typ the 0.5 ns write leaves more than 1 uA in a stored 0, and each of the three
+shortest legal writes leaves more than 1 uA in both bits. After the 2, 10 and 200 ns writes
+the current at typ stays under the goal.
+
+The review's figures for a 0.5 ns write at typ are those of the first row of the typ table.
+Its stimulus reproduces them, GATE high from the operating point with D at the opposite bit
+and D's edge 0.5 ns before GATE falls. With GATE low until 1.5 ns before the close, after a
+20 ns hold of the opposite bit, the stored 1 gives 877.3 nA and the stored 0 the figure of
+that row (`lattdice_hold_write_typ_ext_write_0p5n_pulse_1p5n`, with `--param write=0.5n
+--param pulse=1.5n`). A first search with decks that were not kept followed the hold deck's
+sequence with a 0.5 ns write. With GATE opened 1 ns before D's edge and the stored 0 written
+after the stored 1's hold it gave 877 / 1684 nA, and with the stored 0 written by a 0.5 ns
+GATE pulse it gave 1837 nA for the stored 0.
+
+The review's 2 ns figures are the hold deck's, which `lattdice_hold_typ_ext` and
+`lattdice_hold_slow_ext` repeat at this commit. The 2 ns row of this deck gives the same
+stored 1 within 0.2 nA at both corners. Its stored 0 is 1.0 % lower at typ and 2.0 % lower at
+slow, because the hold deck writes its stored 0 by a 2 ns GATE pulse with D low since the hold
+before, not by D's edge while GATE is high.
+
+Only the typ and slow corners were run. The plan's study also asks for mos_ff, mos_sf and
+mos_fs, and for every corner at -40 and 125 C. A slower GATE edge gives a shorter setup in
+the Liberty's tables, and such a write was not run.
+
 ## Findings
 
-1. The extracted netlist meets the goal of 1 uA per latch at typ in both holds. Its highest
-   current at typ is the stored 0's 10 ns after the close, at 57 % of the goal. Both hold
+1. After the hold deck's 2 ns write the extracted netlist meets the goal of 1 uA per latch at
+   typ in both holds. Its highest current at typ is then the stored 0's 10 ns after the close,
+   at 57 % of the goal. After the shortest writes that the Liberty allows it does not meet the
+   goal (item 8). Both hold
    runs print fails = 0, and the latch keeps its bit at both corners.
 2. The extracted write at slow passes the deck's limit of 100 ps on the inner clock edges,
    and `lattdice_write_slow_ext` prints fails = 0. Its slowest edge is gn0's rise at 97.7 ps,
@@ -159,3 +264,12 @@ netlist. The ratios use the supply currents of `lattdice_hold_typ_ext` and
    at slow, less than in the schematic.
 7. The static low level of an x node stays under 0.6 mV at typ. At slow after 10 ms it rises
    with the settled current but stays well inside the deck's band of 10 % of vdd.
+8. The current in hold depends on how long the latch was open with the new D, and the goal of
+   1 uA at typ is not met after every legal write. After a 0.5 ns write, which the typical
+   Liberty allows, the stored 0 draws more than 1 uA, and the shortest legal writes leave more
+   than 1 uA in both bits (section "Supply current after a short write"). The Liberty's
+   leakage is the settled DC state and does not show this current.
+9. At slow a write that the slow Liberty allows leaves p1 of the stored 0 below VDD/2 at the
+   end of the 1 us hold. The Liberty's settle criterion holds each p node within 10 % of VDD
+   of its level in a long-margin cycle, not above VDD/2, so its setup of D's fall admits such a
+   write.
