@@ -20,9 +20,10 @@ usage, from the project root:
     --extracted       simulate build/extracted/NAME.spice, from signoff extract; RUN ends in
                       _ext; no width overrides
     --out DIR         make the run folder in DIR instead of build/sim
-    --param NAME=VALUE  set the deck's parameter NAME to VALUE (a number with an optional
-                      SPICE scale letter: 0.5n); the deck must set its own value of NAME
-                      before its .include run.inc, and the run's value follows in run.inc
+    --param NAME=VALUE
+                      set the deck's parameter NAME to VALUE, a number with an optional SPICE
+                      scale letter (0.5n); the deck sets its own NAME before .include run.inc,
+                      and run.inc sets the run's value after it
     DECK              a deck in benches/, without .sp
     CORNER            typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C),
                       sf (mos_sf, 1.08 V, 125 C) or sfc (mos_sf, 1.08 V, -40 C)
@@ -97,7 +98,8 @@ for o in "$@"; do
   echo "$o" | grep -Eq '^[A-Za-z][A-Za-z0-9]*=[0-9.]+(:[0-9]+)?$' || { echo "width override '$o' is not DEVICE=W_UM[:NG]" >&2; exit 2; }
 done
 
-# A .param line after the deck's own would silently win over the run's value in run.inc.
+# ngspice keeps the last .param of a name, so a deck's .param after its .include run.inc
+# would silently override the run's value.
 seen=
 for p in $params; do
   echo "$p" | grep -Eq '^[a-z][a-z0-9_]*=[0-9]+(\.[0-9]+)?[munpf]?$' || { echo "parameter '$p' is not NAME=VALUE" >&2; exit 2; }

@@ -135,7 +135,8 @@ turns back 1 ns after the close. The write length runs from D's 50 % to GATE's f
 and the edges are those of the hold deck, 20..80 % in 50 ps. The current is the mean over the
 last 10 ns of the hold. The deck counts as a fail each x node or Q outside 10 % of VDD of its
 rail 10 ns after the close or at the end of the hold, each p node on the wrong side of VDD/2
-at the end of the hold, and each figure that was not measured. Each run is
+at the end of the hold, a supply current that does not flow into the cell, and each figure
+that was not measured. Each run is
 `sh benches/sim.sh --cell dimpl_lattdice_1 --extracted --param write=LENGTH lattdice_hold_write CORNER`
 from the project root, and each row of the tables names its folder under build/sim. The
 parameters write_one and write_zero set the two bits' write lengths apart. With the parameter
