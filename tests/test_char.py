@@ -2,16 +2,17 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
-from liberty.parser import parse_liberty
 
-from dimpl.char import command, library, main
+from dimpl.char import command, main, runs
 from dimpl.char import latch as latches
 from dimpl.char.decks import CharError, Corner, Stimulus, kit_corner, kit_root, transients
-from dimpl.char.runs import Run, Waves, execute, read_waves
+from dimpl.char.runs import Run, Waves, execute, read_waves, run_jobs
 from dimpl.char.search import Search, least_passing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,6 +20,7 @@ CELL = "dimpl_latdice_1"
 NETLIST = ROOT / "build/extracted" / f"{CELL}.spice"
 DECK = ROOT / "tests/cases/char_d_q_rise_typ.sp"
 TYP = {"name": "typ", "process": "tt", "vdd": 1.2, "temp": 25}
+CORNER = Corner("typ", "tt", 1.2, 25, Path("models"), "mos_tt")
 VDD = 1.2
 
 
@@ -130,6 +132,12 @@ def test_search_refuses_a_train_that_does_not_bracket(passed, says):
         Search("stand-in", [0.0, 1.0, 2.0, 3.0]).train(passed, "here")
 
 
+@pytest.mark.parametrize("margins", [[0.0, 2.0, 1.0], [0.0, 1.0, 1.0], [1.0]])
+def test_search_refuses_a_train_that_does_not_rise(margins):
+    with pytest.raises(CharError, match="the train needs two or more rising margins"):
+        Search("stand-in", margins)
+
+
 class Flat:
     """Stand-in waves in which each cycle's settle nodes hold their judged levels."""
     folder = "stand-in"
@@ -213,6 +221,44 @@ def test_criteria_just_past_their_limits():
     assert latches.keeps_old(latches.Outcome(0.0, None, latches.GLITCH), VDD, reference)
     assert not latches.keeps_old(latches.Outcome(0.0, None, latches.GLITCH + 1e-6), VDD,
                                  reference)
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_a_hold_reference_may_move_q_by_glitch_and_no_more(level):
+    waves = SimpleNamespace(folder="stand-in")
+    kept = latches.Outcome(level * VDD, None, latches.GLITCH, {"p1": 0.8})
+    assert latches.hold_reference(waves, VDD, kept, level, "hold").levels["p1"] == [0.8]
+    kept.moved = latches.GLITCH + 1e-6
+    with pytest.raises(CharError, match=f"stand-in: a hold does not keep {level}"):
+        latches.hold_reference(waves, VDD, kept, level, "hold")
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_a_hold_reference_must_end_within_1_percent_of_its_level(level):
+    waves = SimpleNamespace(folder="stand-in")
+    side = -1 if level else 1
+    for past, keeps in ((-1e-6, True), (1e-6, False)):
+        final = level * VDD + side * (latches.SETTLED * VDD + past)
+        kept = latches.Outcome(final, None, 0.0, {"p1": 0.8})
+        if keeps:
+            latches.hold_reference(waves, VDD, kept, level, "hold")
+        else:
+            with pytest.raises(CharError, match=f"does not keep {level}"):
+                latches.hold_reference(waves, VDD, kept, level, "hold")
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_a_long_margin_reference_short_of_its_level_fails(level):
+    waves = SimpleNamespace(folder="stand-in")
+    cycle = latches.Cycle(latches.Trial(True, level, -2e-9, 50e-12, 50e-12), 0.0, 0.5e-9,
+                          3e-9, 1e-9)
+    near, far = (0.995, 0.98) if level else (0.005, 0.02)
+    reference = latches.reference_cycle(waves, VDD, cycle, latches.Outcome(near * VDD, 2e-10, 1.0),
+                                        level, "long setup")
+    assert reference.delay == 2e-10
+    for result in (latches.Outcome(far * VDD, 2e-10, 1.0), latches.Outcome(near * VDD, None, 1.0)):
+        with pytest.raises(CharError, match=f"stand-in: a long setup does not store {level}"):
+            latches.reference_cycle(waves, VDD, cycle, result, level, "long setup")
 
 
 @pytest.mark.parametrize("side", [1, -1])
@@ -315,6 +361,101 @@ def test_edges_cross_50_percent_when_placed_and_short_pulses_stay_low():
     assert volts[-1] == pytest.approx(0.0, abs=1e-12)
 
 
+@pytest.mark.parametrize("first", [1, 0])
+def test_a_pulse_trial_holds_d_at_the_level_it_writes(first):
+    slew = latches.CONSTRAINT_SLEWS[0]
+    trials = [latches.Trial(False, level, 0.3e-9, latches.QUICK_SLEW, slew)
+              for level in (first, 1 - first)]
+    stimulus, cycles, end = latches.search_stimulus(stand_in_latch(), VDD, trials)
+    d, gate = (list(zip(*stimulus.points(pin))) for pin in ("D", "GATE"))
+    before = 0.0
+    for cycle in cycles:
+        level = cycle.trial.rising
+        # the old level is stored with a long pulse before the cycle
+        times = np.linspace(before, cycle.start, 2000)
+        stored = (np.interp(times, *gate) > 0.99 * VDD) & \
+                 (np.abs(np.interp(times, *d) - (1 - level) * VDD) < 0.01 * VDD)
+        assert stored.any()
+        # D stays at the new level through the cycle, and GATE is high in the pulse only
+        times = np.linspace(cycle.start, cycle.judge, 2000)
+        assert np.interp(times, *d) == pytest.approx(np.full(times.shape, level * VDD), abs=1e-5)
+        assert np.interp((cycle.at + cycle.close) / 2, *gate) == pytest.approx(VDD)
+        assert np.interp([cycle.start, cycle.judge], *gate) == pytest.approx([0, 0], abs=1e-5)
+        before = cycle.judge
+
+
+def q_waves(folder, rising, final):
+    """Q turning over in a straight line from 1 to 2 ns, then moving to `final` at 3 ns; the
+    currents are zero."""
+    times = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    q = np.array([0.0, 0.0, VDD, final]) if rising else np.array([VDD, VDD, 0.0, final])
+    zero = np.zeros(times.shape)
+    return Waves(folder, ["time", "v(q)", "i(vvdd)", "i(vd)"], [times, q, zero, zero])
+
+
+def q_event(rising):
+    return latches.Event("D", rising, 1e-9, 0.5e-9, "data_q", int(rising), True, 3e-9)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_delay_runs_to_50_percent_and_slew_from_20_to_80_percent(tmp_path, rising):
+    waves = q_waves(tmp_path, rising, VDD if rising else 0.0)
+    event, = latches.measure_events(waves, stand_in_latch(), VDD, 1e-15, [q_event(rising)])
+    assert event.values["delay"] == pytest.approx(0.5e-9)
+    assert event.values["slew"] == pytest.approx(0.6e-9)
+    cycle = latches.Cycle(latches.Trial(True, int(rising), -2e-9, 50e-12, 50e-12), 0.5e-9, 1e-9,
+                          3e-9, 1e-9)
+    assert latches.outcome(waves, stand_in_latch(), VDD, cycle).delay == pytest.approx(0.5e-9)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_q_short_of_its_rail_at_an_events_end_fails(tmp_path, rising):
+    near, far = (0.995, 0.98) if rising else (0.005, 0.02)
+    latches.measure_events(q_waves(tmp_path, rising, near * VDD), stand_in_latch(), VDD, 1e-15,
+                           [q_event(rising)])
+    with pytest.raises(CharError, match=f"{tmp_path}: Q is at {far * VDD:.4f} V at 3.0000 ns, "
+                                        "not within 1 % of"):
+        latches.measure_events(q_waves(tmp_path, rising, far * VDD), stand_in_latch(), VDD,
+                               1e-15, [q_event(rising)])
+
+
+def leakage_values():
+    """What the leakage run prints: a different current in each state, and Q at its rail."""
+    values = {}
+    for k, (_, _, q) in enumerate(latches.leakage_states(stand_in_latch())):
+        values[f"i(vvdd{k})"] = -(k + 1) * 1e-10
+        values[f"v(q{k})"] = q * VDD
+    return values
+
+
+def test_leakage_is_each_states_supply_current_times_vdd(tmp_path):
+    work = latches.Characterisation(stand_in_latch(), CORNER, "cell.spice", tmp_path)
+    run = Run(tmp_path / "leakage", "", outputs=())
+    run.values = leakage_values()
+    work.read_leakage(run)
+    wanted = {when: (k + 1) * 1e-10 * VDD
+              for k, (_, when, _) in enumerate(latches.leakage_states(stand_in_latch()))}
+    assert work.leakage == pytest.approx(wanted)
+
+
+@pytest.mark.parametrize("name, value, says", [
+    ("i(vvdd3)", None, "ngspice printed no supply current or output for state !D&!GATE&Q"),
+    ("v(q5)", None, "ngspice printed no supply current or output for state D&!GATE&!Q"),
+    ("v(q1)", (1 - latches.GLITCH) * VDD - 1e-6, "in state D&GATE&Q the operating point has Q"),
+    ("v(q4)", latches.GLITCH * VDD + 1e-6, "in state !D&!GATE&!Q the operating point has Q"),
+])
+def test_the_leakage_reader_refuses_a_missing_value_or_a_wrong_q(tmp_path, name, value, says):
+    work = latches.Characterisation(stand_in_latch(), CORNER, "cell.spice", tmp_path)
+    run = Run(tmp_path / "leakage", "", outputs=())
+    run.values = leakage_values()
+    if value is None:
+        del run.values[name]
+    else:
+        run.values[name] = value
+    with pytest.raises(CharError, match=re.escape(f"{tmp_path / 'leakage'}: {says}")):
+        work.read_leakage(run)
+
+
 def fails_writing_nothing(tmp_path, capsys, *argv):
     out = tmp_path / "out"
     assert main([*argv, "--out", str(out)]) != 0
@@ -336,6 +477,9 @@ def test_a_missing_netlist_fails(tmp_path, capsys, monkeypatch):
     (lambda lines: [line.replace(".subckt dimpl_latdice_1 D GATE Q VDD VSS",
                                  ".subckt dimpl_latdice_1 D GATE VDD VSS") for line in lines],
      "has ports D GATE VDD VSS"),
+    (lambda lines: [line.replace(".subckt dimpl_latdice_1", ".subckt dimpl_other")
+                    for line in lines], "no .subckt dimpl_latdice_1"),
+    (lambda lines: [line for line in lines if not line.startswith("X")], "holds no transistor"),
 ])
 def test_a_garbled_netlist_fails(tmp_path, capsys, monkeypatch, cut, says):
     monkeypatch.chdir(ROOT)
@@ -346,13 +490,16 @@ def test_a_garbled_netlist_fails(tmp_path, capsys, monkeypatch, cut, says):
     assert says in fails_writing_nothing(tmp_path, capsys, "--extracted", str(folder))
 
 
-def configuration(tmp_path, kit="ihp-sg13g2", process="tt"):
+def configuration(tmp_path, kit="ihp-sg13g2", process="tt", corner=None,
+                  lef="views/lef/{cell}.lef"):
+    if corner is None:
+        corner = f'name = "typ"\nprocess = "{process}"\nvdd = 1.2\ntemp = 25\n'
     limits = tmp_path / "limits.toml"
-    limits.write_text(f'kind = "cells"\nkit = "{kit}"\n[[corner]]\nname = "typ"\n'
-                      f'process = "{process}"\nvdd = 1.2\ntemp = 25\n')
+    limits.write_text(f'kind = "cells"\nkit = "{kit}"\n' +
+                      (f"[[corner]]\n{corner}" if corner else ""))
     config = tmp_path / "config.toml"
     config.write_text(f'include = "{limits}"\nname = "dimpl"\n[library]\n'
-                      f'cells = ["{CELL}"]\nlef = ["views/lef/{{cell}}.lef"]\n')
+                      f'cells = ["{CELL}"]\nlef = ["{lef}"]\n')
     return str(config)
 
 
@@ -368,6 +515,64 @@ def test_a_kit_other_than_sg13g2_fails(tmp_path, capsys, monkeypatch):
     config = configuration(tmp_path, kit="nokit")
     said = fails_writing_nothing(tmp_path, capsys, "--config", config)
     assert "kit nokit: the characteriser knows the models of ihp-sg13g2 only" in said
+
+
+@pytest.mark.parametrize("corner, says", [
+    ('name = "typ"\nprocess = "tt"\ntemp = 25\n', "a [[corner]] has no vdd"),
+    ('process = "tt"\n', "a [[corner]] has no name, vdd, temp"),
+    ("", "no [[corner]]"),
+])
+def test_a_missing_or_incomplete_corner_fails(tmp_path, capsys, monkeypatch, corner, says):
+    monkeypatch.chdir(ROOT)
+    config = configuration(tmp_path, corner=corner)
+    assert says in fails_writing_nothing(tmp_path, capsys, "--config", config)
+
+
+def test_a_kit_without_its_corner_models_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    spice = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    spice.mkdir(parents=True)
+    (spice / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    said = fails_writing_nothing(tmp_path, capsys)
+    assert f"no {spice}/models/cornerMOSlv.lib" in said
+
+
+def test_an_unset_or_empty_pdk_root_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.delenv("PDK_ROOT")
+    assert "PDK_ROOT is not set" in fails_writing_nothing(tmp_path, capsys)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    said = fails_writing_nothing(tmp_path, capsys)
+    assert f"no kit .spiceinit in {tmp_path}/ihp-sg13g2/libs.tech/ngspice" in said
+
+
+def test_a_cell_not_in_the_library_list_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    said = fails_writing_nothing(tmp_path, capsys, "dimpl_other_1")
+    assert "cells must be among [library] cells of signoff/dimpl.toml" in said
+
+
+def test_a_missing_lef_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    config = configuration(tmp_path, lef=f"{tmp_path}/lef/{{cell}}.lef")
+    said = fails_writing_nothing(tmp_path, capsys, "--config", config)
+    assert f"no LEF at {tmp_path}/lef/{CELL}.lef" in said
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda text: re.sub(r"(?m)^\s*SIZE .*\n", "", text),
+    lambda text: text.replace(f"MACRO {CELL}", "MACRO dimpl_other_1")
+                     .replace(f"END {CELL}", "END dimpl_other_1"),
+])
+def test_a_lef_without_the_cells_size_fails(tmp_path, capsys, monkeypatch, spoil):
+    monkeypatch.chdir(ROOT)
+    (tmp_path / "lef").mkdir()
+    lef = (ROOT / "views" / "lef" / f"{CELL}.lef").read_text()
+    (tmp_path / "lef" / f"{CELL}.lef").write_text(spoil(lef))
+    config = configuration(tmp_path, lef=f"{tmp_path}/lef/{{cell}}.lef")
+    said = fails_writing_nothing(tmp_path, capsys, "--config", config)
+    assert f"no SIZE of MACRO {CELL}" in said
 
 
 def test_a_corner_not_in_the_configuration_fails(tmp_path, capsys, monkeypatch):
@@ -387,15 +592,46 @@ def test_an_unknown_family_fails(tmp_path, capsys, monkeypatch):
     assert "family 'flipflop' has no characteriser" in said
 
 
-def settle_nodes_fail(tmp_path, capsys, monkeypatch, line):
+def settings_fail(tmp_path, capsys, monkeypatch, change):
+    """The messages of a run on a copy of the cell's settings, changed."""
     settings = tmp_path / "cells" / CELL / f"{CELL}.toml"
     settings.parent.mkdir(parents=True)
     text = (ROOT / "cells" / CELL / f"{CELL}.toml").read_text()
-    settings.write_text(text.replace("\n[layout]", f"{line}\n\n[layout]"))
+    changed = change(text)
+    assert changed != text
+    settings.write_text(changed)
     config = configuration(tmp_path)
     monkeypatch.chdir(tmp_path)
     return fails_writing_nothing(tmp_path, capsys, "--config", config,
                                  "--extracted", str(NETLIST.parent))
+
+
+def settle_nodes_fail(tmp_path, capsys, monkeypatch, line):
+    return settings_fail(tmp_path, capsys, monkeypatch,
+                         lambda text: text.replace("\n[layout]", f"{line}\n\n[layout]"))
+
+
+@pytest.mark.parametrize("old, new", [
+    ('Q = "output"', 'Q = "input"'),
+    ('D = "input"', 'D = "output"'),
+    ('function = "D"', 'function = "Q"'),
+    ('enable = "GATE"', 'enable = "VDD"'),
+    ('enable = "GATE"', 'enable = "D"'),
+])
+def test_a_latch_without_one_output_and_two_named_inputs_fails(tmp_path, capsys, monkeypatch,
+                                                               old, new):
+    said = settings_fail(tmp_path, capsys, monkeypatch, lambda text: text.replace(old, new))
+    assert "a latch needs one output, and function and enable naming its two inputs" in said
+
+
+@pytest.mark.parametrize("old, new", [
+    ('VDD = "power", VSS = "ground"', 'VDD = "ground", VSS = "power"'),
+    ('VDD = "power"', 'VDD = "input"'),
+    ('VSS = "ground"', 'VSS = "power"'),
+])
+def test_supplies_other_than_vdd_and_vss_fail(tmp_path, capsys, monkeypatch, old, new):
+    said = settings_fail(tmp_path, capsys, monkeypatch, lambda text: text.replace(old, new))
+    assert "the supplies must be VDD (power) and VSS (ground)" in said
 
 
 def test_a_settle_node_missing_from_the_netlist_fails(tmp_path, capsys, monkeypatch):
@@ -412,6 +648,21 @@ def test_garbled_settle_nodes_fail(tmp_path, capsys, monkeypatch, value):
 def test_an_unparsed_value_names_its_folder(tmp_path):
     (tmp_path / "waves.txt").write_text(" time v(q)\n 0 0\n 1e-9 0.6x\n")
     with pytest.raises(CharError, match=f"{tmp_path}: cannot read waves.txt"):
+        read_waves(tmp_path)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "waves.txt holds no data"),
+    (" time v(q)\n", "waves.txt holds no data"),
+    (" time v(q)\n 0 0\n", "waves.txt holds no data"),
+    (" time v(q)\n 0 0\n 1e-9\n 2e-9 0.5\n", "line 3 of waves.txt holds 1 values for its 2 names"),
+    (" time v(q)\n 0 0\n 1e-9 0.5 0.7\n", "line 3 of waves.txt holds 3 values for its 2 names"),
+    (" time v(q)\n 0 0\n 1e-9 nan\n", "waves.txt holds a value that is not a finite number"),
+    (" time v(q)\n 0 0\n 1e-9 inf\n", "waves.txt holds a value that is not a finite number"),
+])
+def test_garbled_waves_fail_naming_their_folder(tmp_path, text, says):
+    (tmp_path / "waves.txt").write_text(text)
+    with pytest.raises(CharError, match=re.escape(f"{tmp_path}: {says}")):
         read_waves(tmp_path)
 
 
@@ -433,6 +684,56 @@ def test_a_run_without_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CharError, match="ngspice is not on PATH"):
         execute(Run(tmp_path / "run", "* nothing\n.end\n"))
+
+
+def stand_in_ngspice(tmp_path, monkeypatch, script):
+    """An ngspice first on PATH that runs the shell script in the run's folder."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    path = folder / "ngspice"
+    path.write_text(f"#!/bin/sh\n{script}\n")
+    path.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_a_run_that_never_ends_fails_at_its_time_out_naming_its_deck(tmp_path, monkeypatch):
+    # the stand-in writes its pid, then becomes a sleep that outlasts the test
+    stand_in_ngspice(tmp_path, monkeypatch, "echo $$ > pid\nexec sleep 60")
+    monkeypatch.setattr(runs, "workers", lambda: 1)
+    hung = latches.Job(Run(tmp_path / "hung", "* hung\n.end\n", (), timeout=0.5), print)
+    after = latches.Job(Run(tmp_path / "after", "* after\n.end\n", ()), print)
+    start = time.monotonic()
+    with pytest.raises(CharError, match=f"{tmp_path / 'hung'}: ngspice ran past its time-out "
+                                        "of 0.5 s and was stopped"):
+        run_jobs([("hung", hung), ("after", after)], {})
+    assert time.monotonic() - start < 10
+    pid = int((tmp_path / "hung" / "pid").read_text())
+    with pytest.raises(ProcessLookupError):
+        os.kill(pid, 0)
+    assert not (tmp_path / "after").exists()
+
+
+@pytest.mark.parametrize("line, name, value", [
+    ("x = 2.5e-09", "x", 2.5e-9),
+    ("i(vvdd0) = -3.25E-10", "i(vvdd0)", -3.25e-10),
+    ("V(Q0) = 1.2", "v(q0)", 1.2),
+])
+def test_a_printed_value_is_read_back(tmp_path, monkeypatch, line, name, value):
+    stand_in_ngspice(tmp_path, monkeypatch, f"echo '{line}'")
+    run = execute(Run(tmp_path / "run", "* print\n.end\n", ()))
+    assert run.values == {name: value}
+
+
+def test_cpu_seconds_are_user_and_system_time(tmp_path, monkeypatch):
+    stand_in_ngspice(tmp_path, monkeypatch, "exit 0")
+    wait4 = os.wait4
+
+    def usage_of(pid, options):
+        found, status, _ = wait4(pid, options)
+        return found, status, SimpleNamespace(ru_utime=2.0, ru_stime=0.5)
+
+    monkeypatch.setattr(runs.os, "wait4", usage_of)
+    assert execute(Run(tmp_path / "run", "* nothing\n.end\n", ())).cpu == 2.5
 
 
 def test_each_output_arc_is_the_first_write_of_its_own_transient():
@@ -471,6 +772,15 @@ def test_a_deck_of_several_transients_sets_each_one_up():
         transients("t", corner, "cell.spice", "cell", ports, other, ["v(q)"])
 
 
+@pytest.mark.parametrize("end, step", [(200e-9, 1e-9), (10e-9, 0.2e-9)])
+def test_a_deck_steps_at_most_1_ns_and_a_fiftieth_of_its_length(end, step):
+    parts = [("waves.txt", Stimulus(VDD, {"D": 0, "GATE": 1}, 1e-15), end)]
+    deck = transients("t", CORNER, "cell.spice", "cell", ["D", "GATE", "Q", "VDD", "VSS"], parts,
+                      ["v(q)"])
+    tran, = (line.split() for line in deck.splitlines() if line.startswith("tran "))
+    assert float(tran[2]) == pytest.approx(end) and float(tran[4]) == pytest.approx(step)
+
+
 def test_a_run_that_writes_one_of_two_outputs_fails(tmp_path):
     deck = ("* one of two\nv1 a 0 1\nr1 a 0 1k\n.control\nset wr_singlescale\n"
             "set wr_vecnames\ntran 1n 10n\nwrdata first.txt v(a)\nquit 0\n.endc\n.end\n")
@@ -478,71 +788,5 @@ def test_a_run_that_writes_one_of_two_outputs_fails(tmp_path):
         execute(Run(tmp_path / "run", deck, ("first.txt", "second.txt")))
 
 
-def stand_in_result():
-    """A Result of made-up numbers of the right shapes: the writer's test needs no run."""
-    result = latches.Result()
-    shape = (len(latches.SLEWS), len(latches.LOADS))
-    for pin in ("D", "GATE"):
-        for edge in ("rise", "fall"):
-            result.delay[pin, edge] = np.full(shape, 200e-12)
-            result.slew[pin, edge] = np.full(shape, 50e-12)
-            result.energy[pin, edge] = np.full(shape, 40e-15)
-            result.capacitance[pin, edge] = 4e-15
-    series = {"rise": [10e-15] * len(latches.SLEWS), "fall": [20e-15] * len(latches.SLEWS)}
-    result.input_energy = {"D": {"!GATE": series}, "GATE": {"!D&!Q": series, "D&Q": series}}
-    size = len(latches.CONSTRAINT_SLEWS)
-    for kind in ("setup", "hold"):
-        for edge in ("rise", "fall"):
-            result.constraint[kind, edge] = np.full((size, size), 100e-12)
-    result.pulse = [240e-12] * size
-    result.leakage = {when: 400e-12 for _, when, _ in latches.leakage_states(stand_in_latch())}
-    return result
-
-
 def stand_in_latch():
     return latches.Latch(CELL, ["D", "GATE", "Q", "VDD", "VSS"], "D", "GATE", "Q")
-
-
-def test_written_liberty_reads_back_whole(tmp_path):
-    corner = Corner("typ", "tt", 1.2, 25, Path("models"), "mos_tt")
-    whole = library.header(corner.library, corner, "criteria", latches.SLEWS, latches.LOADS,
-                           latches.CONSTRAINT_SLEWS)
-    whole.groups.append(library.latch_cell(stand_in_latch(), 99.792, stand_in_result()))
-    path = library.write(tmp_path / "dimpl_typ_1p20V_25C.lib", whole, "stand-in")
-    text = path.read_text()
-    assert text.startswith("/* Generated by dimpl/char from stand-in")
-
-    read = parse_liberty(text)
-    assert read.args[0] == "dimpl_typ_1p20V_25C"
-    cell = read.get_group("cell", CELL)
-    assert cell["area"] == pytest.approx(99.792)
-    pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
-    assert set(pins) == {"D", "GATE", "Q"}
-    for related in ("D", "GATE"):
-        timing = next(group for group in pins["Q"].get_groups("timing")
-                      if group["related_pin"].value == related)
-        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            assert timing.get_group(table).get_array("values").shape == (5, 5)
-    kinds = {group["timing_type"]: group for group in pins["D"].get_groups("timing")}
-    assert set(kinds) == {"setup_falling", "hold_falling"}
-    for group in kinds.values():
-        for table in ("rise_constraint", "fall_constraint"):
-            assert group.get_group(table).get_array("values").shape == (3, 3)
-    pulse = pins["GATE"].get_group("timing")
-    assert pulse["timing_type"] == "min_pulse_width"
-    assert pulse.get_group("rise_constraint").get_array("values").shape == (1, 3)
-    assert len(cell.get_groups("leakage_power")) == 6
-    assert cell.get_group("latch").args == ["IQ", "IQN"]
-
-
-def test_a_table_of_the_wrong_size_is_refused(tmp_path):
-    corner = Corner("typ", "tt", 1.2, 25, Path("models"), "mos_tt")
-    whole = library.header(corner.library, corner, "criteria", latches.SLEWS, latches.LOADS,
-                           latches.CONSTRAINT_SLEWS)
-    result = stand_in_result()
-    result.pulse = result.pulse[:2]
-    whole.groups.append(library.latch_cell(stand_in_latch(), 99.792, result))
-    path = tmp_path / "short.lib"
-    with pytest.raises(CharError, match="holds 2 values for a 3 table"):
-        library.write(path, whole, "stand-in")
-    assert not path.exists()

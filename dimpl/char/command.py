@@ -7,7 +7,7 @@ from pathlib import Path
 from dimpl import project
 from dimpl.char import latch as latches
 from dimpl.char import library
-from dimpl.char.decks import MOS_MODELS, CharError, kit_corner
+from dimpl.char.decks import MOS_MODELS, SLEW_HIGH, SLEW_LOW, THRESHOLD, CharError, kit_corner
 from dimpl.char.runs import run_jobs, workers
 
 FAMILIES = ("latch",)
@@ -88,7 +88,8 @@ def cell_latch(cell, netlist):
                         f"{settings_path} names {' '.join(pins)}")
     outputs = [pin for pin, kind in pins.items() if kind == "output"]
     data, enable = settings.get("function"), settings.get("enable")
-    if len(outputs) != 1 or pins.get(data) != "input" or pins.get(enable) != "input":
+    if (len(outputs) != 1 or data == enable or pins.get(data) != "input"
+            or pins.get(enable) != "input"):
         raise CharError(f"{settings_path}: a latch needs one output, and function and enable "
                         "naming its two inputs")
     supplies = {kind: pin for pin, kind in pins.items() if kind in ("power", "ground")}
@@ -128,8 +129,9 @@ def lef_area(path, cell):
 
 def criteria(settling=()):
     """The library's comment. settling names the cells with settle nodes."""
-    push, glitch, tolerance = (f"{share * 100:g} %" for share in
-                               (latches.PUSH_OUT, latches.GLITCH, latches.SETTLE_TOLERANCE))
+    push, glitch, tolerance, middle, high = (
+        f"{share * 100:g} %" for share in
+        (latches.PUSH_OUT, latches.GLITCH, latches.SETTLE_TOLERANCE, THRESHOLD, SLEW_HIGH))
     settle = ""
     if settling:
         settle = (f" For the cells with settle nodes ({', '.join(settling)}), setup and the "
@@ -138,15 +140,16 @@ def criteria(settling=()):
                   "the same level, and hold requires each within that of its level after the "
                   "same D edge at a long hold margin.")
     return ("From the extracted netlist, driven by straight ramps. Delays run from the input's "
-            "50 % to the output's 50 %, slews from 20 to 80 %. Each delay and slew is that of "
-            "the first write after the operating point with GATE high, the state after a long "
-            "transparent phase. Setup is the least margin of D "
+            f"{middle} to the output's {middle}, slews from {SLEW_LOW * 100:g} to {high}. Each "
+            "delay and slew is that of the first write after the operating point with GATE "
+            "high, the state after a long transparent phase. Setup is the least margin of D "
             "before GATE falls at which Q takes the new D and the D-to-Q delay is at most "
             f"{push} over its value at a long margin. Hold is the least margin of D after GATE "
-            "falls, negative if before it, at which Q keeps the stored value and moves by at most "
-            f"{glitch} of VDD. The pulse width is the least GATE high pulse that stores either "
-            f"level by the setup criterion.{settle} Energy is the supply charge times VDD, less leakage "
-            "and less the load's C V2 where Q rises. Leakage is the supply current times VDD.")
+            "falls, negative if before it, at which Q keeps the stored value and moves by at "
+            f"most {glitch} of VDD. The pulse width is the least GATE high pulse that stores "
+            f"either level by the setup criterion.{settle} Energy is the supply charge times "
+            "VDD, less leakage and less the load's C V2 where Q rises. Leakage is the supply "
+            "current times VDD.")
 
 
 def main(argv=None):

@@ -6,6 +6,11 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
+# delays run between 50 % points and slews from 20 to 80 %, as in the kit's Liberty
+THRESHOLD = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+
 # 20..80 % of a straight ramp is 0.6 of its whole length
 SLEW_SHARE = 0.6
 

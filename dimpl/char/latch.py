@@ -3,8 +3,9 @@ from pathlib import Path
 
 import numpy as np
 
-from dimpl.char.decks import (OPTIONS, SEARCH_OPTIONS, SLEW_SHARE, CharError, Stimulus,
-                              states_operating_point, transient, transients)
+from dimpl.char.decks import (OPTIONS, SEARCH_OPTIONS, SLEW_HIGH, SLEW_LOW, SLEW_SHARE,
+                              THRESHOLD, CharError, Stimulus, states_operating_point, transient,
+                              transients)
 from dimpl.char.runs import Run
 from dimpl.char.search import Search
 
@@ -152,9 +153,10 @@ def measure_events(waves, latch, vdd, load, events):
                             "does not settle")
         if event.switches:
             rising = bool(event.q)
+            shares = (SLEW_LOW, THRESHOLD, SLEW_HIGH)
             low, middle, high = (waves.crossing(out, share * vdd, rising, event.start, event.end,
                                                 f"{event.name} {share * 100:g} % crossing")
-                                 for share in ((0.2, 0.5, 0.8) if rising else (0.8, 0.5, 0.2)))
+                                 for share in (shares if rising else shares[::-1]))
             event.values["delay"] = middle - event.at
             event.values["slew"] = high - low
         event.values["energy"] = vdd * standing_charge(waves, "i(vvdd)", event)
@@ -296,7 +298,7 @@ def outcome(waves, latch, vdd, cycle):
     if abs(entry - old) > SETTLED * vdd:
         raise CharError(f"{waves.folder}: Q is at {entry:.4f} V at {cycle.start * 1e9:.4f} ns, "
                         f"not settled at {old:g} V before the cycle")
-    found = waves.crossings(out, vdd / 2, rising, cycle.start, cycle.judge)
+    found = waves.crossings(out, THRESHOLD * vdd, rising, cycle.start, cycle.judge)
     delay = float(found[0]) - cycle.at if len(found) else None
     extreme = waves.extreme(out, cycle.start, cycle.judge, bool(rising)) / vdd
     nodes = {node: waves.at(node_probe(node), cycle.judge) for node in latch.settle_nodes}

@@ -1,10 +1,11 @@
+import math
 from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from dimpl.char.decks import CharError
+from dimpl.char.decks import SLEW_HIGH, SLEW_LOW, THRESHOLD, CharError
 
 GENERATOR = "dimpl/char"
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
@@ -37,6 +38,7 @@ def template(kind, name, variables, indices):
 
 
 def header(name, corner, criteria, slews, loads, constraint_slews):
+    middle, low, high = (number(share * 100) for share in (THRESHOLD, SLEW_LOW, SLEW_HIGH))
     attributes = [
         Attribute("comment", EscapedString(criteria)),
         Attribute("delay_model", "table_lookup"),
@@ -47,18 +49,18 @@ def header(name, corner, criteria, slews, loads, constraint_slews):
         Attribute("time_unit", EscapedString("1ns")),
         Attribute("voltage_unit", EscapedString("1V")),
         Attribute("default_max_transition", number(slews[-1] / NS)),
-        Attribute("input_threshold_pct_fall", 50),
-        Attribute("input_threshold_pct_rise", 50),
+        Attribute("input_threshold_pct_fall", middle),
+        Attribute("input_threshold_pct_rise", middle),
         Attribute("nom_process", 1),
         Attribute("nom_temperature", number(corner.temp)),
         Attribute("nom_voltage", number(corner.vdd)),
-        Attribute("output_threshold_pct_fall", 50),
-        Attribute("output_threshold_pct_rise", 50),
+        Attribute("output_threshold_pct_fall", middle),
+        Attribute("output_threshold_pct_rise", middle),
         Attribute("slew_derate_from_library", 1),
-        Attribute("slew_lower_threshold_pct_fall", 20),
-        Attribute("slew_lower_threshold_pct_rise", 20),
-        Attribute("slew_upper_threshold_pct_fall", 80),
-        Attribute("slew_upper_threshold_pct_rise", 80),
+        Attribute("slew_lower_threshold_pct_fall", low),
+        Attribute("slew_lower_threshold_pct_rise", low),
+        Attribute("slew_upper_threshold_pct_fall", high),
+        Attribute("slew_upper_threshold_pct_rise", high),
         Attribute("default_operating_conditions", name),
     ]
     slew_ns, load_pf = np.array(slews) / NS, np.array(loads) / PF
@@ -177,6 +179,10 @@ def check(text, name, path):
     if library.group_name != "library" or library.args[0] != name:
         raise CharError(f"{path}: read back as {library.group_name} {library.args}, "
                         f"not library {name}")
+    for trail, attribute in attributes(library):
+        if not finite(attribute.value):
+            raise CharError(f"{path}: {' '.join(trail)} has {attribute.name} {attribute.value}, "
+                            "not a finite number")
     shapes = {}
     for group in library.get_groups("lu_table_template") + library.get_groups("power_lut_template"):
         shapes[group.args[0]] = tuple(len(group.get_array(f"index_{k}")[0])
@@ -191,11 +197,34 @@ def check(text, name, path):
                 if wanted is None:
                     raise CharError(f"{path}: {found.group_name} uses no template of the library")
                 size = int(np.prod(wanted))
-                if values.size != size or not np.isfinite(values).all():
+                if values.size != size:
                     shape = " x ".join(map(str, wanted))
                     raise CharError(f"{path}: {cell.args[0]} {found.group_name} holds "
                                     f"{values.size} values for a {shape} table")
+                if not np.isfinite(values).all():
+                    raise CharError(f"{path}: {cell.args[0]} {found.group_name} holds a value "
+                                    "that is not a finite number")
     return library
+
+
+def finite(value):
+    """False for a value read back as nan or inf, which liberty-parser leaves a bare word."""
+    if isinstance(value, EscapedString):
+        return True
+    try:
+        return math.isfinite(float(value))
+    except (TypeError, ValueError):
+        return True
+
+
+def attributes(group, trail=()):
+    """(names of the groups down to the attribute, attribute) of every attribute. The trail
+    starts below the library, or at it for its own attributes."""
+    here = (*trail, " ".join([group.group_name, *map(str, group.args)]))
+    for attribute in group.attributes:
+        yield here if len(here) == 1 else here[1:], attribute
+    for child in group.groups:
+        yield from attributes(child, here)
 
 
 def walk(group):

@@ -1,7 +1,9 @@
 import os
 import re
 import shutil
+import signal
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -17,6 +19,11 @@ WAVES = "waves.txt"
 FAILED = ("error", "fatal", "timestep too small", "simulation(s) aborted", "doanalyses:")
 VALUE = re.compile(r"^\s*([a-z][\w().]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 
+# A guard against a hung ngspice that no slow run reaches: 38 times the slowest run measured
+# (delay_slew3 of dimpl_lattdice_1 at typ, on the decks of 04833f2, 15.7 s).
+TIMEOUT = 600.0
+POLL = 0.02
+
 
 @dataclass
 class Run:
@@ -26,6 +33,7 @@ class Run:
     folder: Path
     deck: str
     outputs: tuple = (WAVES,)
+    timeout: float = TIMEOUT
     seconds: float = 0.0
     cpu: float = 0.0
     text: str = ""
@@ -103,12 +111,17 @@ def read_waves(folder, name=WAVES):
     if len(lines) < 3:
         raise CharError(f"{folder}: {name} holds no data")
     names = lines[0].split()
+    rows = [line.split() for line in lines[1:]]
+    for number, row in enumerate(rows, 2):
+        if len(row) != len(names):
+            raise CharError(f"{folder}: line {number} of {name} holds {len(row)} values for "
+                            f"its {len(names)} names")
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+        data = np.array([[float(word) for word in row] for row in rows])
     except ValueError as error:
         raise CharError(f"{folder}: cannot read {name}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(names) or not np.isfinite(data).all():
-        raise CharError(f"{folder}: {name} has rows that do not match its {len(names)} names")
+    if not np.isfinite(data).all():
+        raise CharError(f"{folder}: {name} holds a value that is not a finite number")
     return Waves(where, names, data.T)
 
 
@@ -127,9 +140,12 @@ def execute(run):
     with open(folder / LOG, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", DECK], cwd=folder, env=env, stdout=log,
                                    stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = code = os.waitstatus_to_exitcode(status)
+        status, usage = wait(process, start + run.timeout)
     run.seconds = time.monotonic() - start
+    if status is None:
+        raise CharError(f"{folder}: ngspice ran past its time-out of {run.timeout:g} s and was "
+                        "stopped")
+    code = os.waitstatus_to_exitcode(status)
     run.cpu = usage.ru_utime + usage.ru_stime
     run.text = (folder / LOG).read_text(errors="replace")
     errors = [line.strip() for line in run.text.splitlines()
@@ -146,22 +162,55 @@ def execute(run):
     return run
 
 
+def wait(process, deadline):
+    """(wait status, resource usage) of the process, or (None, usage) if it had to be killed
+    at the deadline. It polls wait4, since Popen.wait would reap the process and lose its
+    resource usage, and it kills by pid, since Popen.kill might reap it too."""
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return status, usage
+        if time.monotonic() >= deadline:
+            os.kill(process.pid, signal.SIGKILL)
+            _, _, usage = os.wait4(process.pid, 0)
+            process.returncode = -9
+            return None, usage
+        time.sleep(POLL)
+
+
 def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
 def run_jobs(jobs, spent):
     """Run the deck of every (key, job) on a pool as wide as the CPUs this process may use,
-    then read each run in turn. The first failure stops the rest. spent gathers the wall and
-    CPU seconds of each run under its key."""
+    then read each run in turn. The first failure stops the rest: runs under way finish, and
+    no other run starts. spent gathers the wall and CPU seconds of each run under its key."""
+    stop, failures = threading.Event(), []
+
+    def guarded(run):
+        # A worker takes the next run as soon as its own fails, before the reading thread can
+        # cancel it, so each run looks at the stop first.
+        if stop.is_set():
+            return None
+        try:
+            return execute(run)
+        except BaseException as error:
+            failures.append(error)
+            stop.set()
+            raise
+
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        futures = [(key, job, pool.submit(execute, job.run)) for key, job in jobs]
+        futures = [(key, job, pool.submit(guarded, job.run)) for key, job in jobs]
         try:
             for key, job, future in futures:
-                future.result()
+                if future.result() is None:
+                    raise failures[0]
                 spent.setdefault(key, []).append((job.run.seconds, job.run.cpu))
                 job.read(job.run)
         except BaseException:
+            stop.set()
             for _, _, future in futures:
                 future.cancel()
             raise
