@@ -401,11 +401,12 @@ def q_event(rising):
 def test_delay_runs_to_50_percent_and_slew_from_20_to_80_percent(tmp_path, rising):
     waves = q_waves(tmp_path, rising, VDD if rising else 0.0)
     event, = latches.measure_events(waves, stand_in_latch(), VDD, 1e-15, [q_event(rising)])
-    assert event.values["delay"] == pytest.approx(0.5e-9)
-    assert event.values["slew"] == pytest.approx(0.6e-9)
+    assert event.values["delay"] == pytest.approx(0.5e-9, rel=1e-9, abs=0)
+    assert event.values["slew"] == pytest.approx(0.6e-9, rel=1e-9, abs=0)
     cycle = latches.Cycle(latches.Trial(True, int(rising), -2e-9, 50e-12, 50e-12), 0.5e-9, 1e-9,
                           3e-9, 1e-9)
-    assert latches.outcome(waves, stand_in_latch(), VDD, cycle).delay == pytest.approx(0.5e-9)
+    delay = latches.outcome(waves, stand_in_latch(), VDD, cycle).delay
+    assert delay == pytest.approx(0.5e-9, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -435,7 +436,7 @@ def test_leakage_is_each_states_supply_current_times_vdd(tmp_path):
     work.read_leakage(run)
     wanted = {when: (k + 1) * 1e-10 * VDD
               for k, (_, when, _) in enumerate(latches.leakage_states(stand_in_latch()))}
-    assert work.leakage == pytest.approx(wanted)
+    assert work.leakage == pytest.approx(wanted, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name, value, says", [
@@ -778,7 +779,8 @@ def test_a_deck_steps_at_most_1_ns_and_a_fiftieth_of_its_length(end, step):
     deck = transients("t", CORNER, "cell.spice", "cell", ["D", "GATE", "Q", "VDD", "VSS"], parts,
                       ["v(q)"])
     tran, = (line.split() for line in deck.splitlines() if line.startswith("tran "))
-    assert float(tran[2]) == pytest.approx(end) and float(tran[4]) == pytest.approx(step)
+    assert float(tran[2]) == pytest.approx(end, rel=1e-9, abs=0)
+    assert float(tran[4]) == pytest.approx(step, rel=1e-9, abs=0)
 
 
 def test_a_run_that_writes_one_of_two_outputs_fails(tmp_path):

@@ -96,20 +96,21 @@ def test_leakage_delay_and_capacitance_read_back_in_their_units(tmp_path):
     watts = scale(read["leakage_power_unit"].value)
     states = {group["when"].value: group["value"] * watts
               for group in cell.get_groups("leakage_power")}
-    assert states == pytest.approx(result.leakage, rel=1e-6)
-    assert states["!D&GATE&!Q"] == pytest.approx(100e-12, rel=1e-6)
-    assert cell["cell_leakage_power"] * watts == pytest.approx(350e-12, rel=1e-6)
+    assert states == pytest.approx(result.leakage, rel=1e-6, abs=0)
+    assert states["!D&GATE&!Q"] == pytest.approx(100e-12, rel=1e-6, abs=0)
+    assert cell["cell_leakage_power"] * watts == pytest.approx(350e-12, rel=1e-6, abs=0)
 
     # a delay and an input capacitance
     seconds = scale(read["time_unit"].value)
     timing = next(group for group in cell.get_group("pin", "Q").get_groups("timing")
                   if group["related_pin"].value == "D")
     delays = timing.get_group("cell_rise").get_array("values") * seconds
-    assert delays == pytest.approx(np.full((5, 5), 200e-12), rel=1e-6)
+    assert delays == pytest.approx(np.full((5, 5), 200e-12), rel=1e-6, abs=0)
     amount, prefix = read.get_attributes("capacitive_load_unit")[0]
     farads = amount * PREFIXES[str(prefix)[0]]
     assert str(prefix)[1:] == "f"
-    assert cell.get_group("pin", "D")["capacitance"] * farads == pytest.approx(4e-15, rel=1e-6)
+    capacitance = cell.get_group("pin", "D")["capacitance"] * farads
+    assert capacitance == pytest.approx(4e-15, rel=1e-6, abs=0)
 
 
 def kit_thresholds():
