@@ -670,7 +670,7 @@ def test_garbled_waves_fail_naming_their_folder(tmp_path, text, says):
 def test_a_missing_crossing_names_its_folder(tmp_path):
     (tmp_path / "waves.txt").write_text(" time v(q)\n 0 0\n 1e-9 0.5\n 2e-9 0.55\n")
     waves = read_waves(tmp_path)
-    assert waves.crossing("v(q)", 0.5, True, 0.0, 2e-9, "test") == pytest.approx(1e-9)
+    assert waves.crossing("v(q)", 0.5, True, 0.0, 2e-9, "test") == pytest.approx(1e-9, abs=1e-18)
     with pytest.raises(CharError, match=f"{tmp_path}: no Q delay: v\\(q\\) does not rise"):
         waves.crossing("v(q)", 0.6, True, 0.0, 2e-9, "Q delay")
 
@@ -753,7 +753,7 @@ def test_each_output_arc_is_the_first_write_of_its_own_transient():
             for event in events:
                 ramp = next(ramp for at, ramp, _ in stimulus.edges[event.pin] if at == event.at)
                 wanted = slew if event.name else latches.QUICK_SLEW
-                assert ramp == pytest.approx(wanted / 0.6)
+                assert ramp == pytest.approx(wanted / 0.6, rel=1e-9, abs=0)
         assert sorted(arcs) == [("data_q", 0), ("data_q", 1), ("enable_q", 0), ("enable_q", 1)]
 
 
