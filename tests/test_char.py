@@ -551,7 +551,7 @@ def test_an_unset_or_empty_pdk_root_fails(tmp_path, capsys, monkeypatch):
 def test_a_cell_not_in_the_library_list_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(ROOT)
     said = fails_writing_nothing(tmp_path, capsys, "dimpl_other_1")
-    assert "cells must be among [library] cells of signoff/dimpl.toml" in said
+    assert "dimpl_other_1 not in [library] cells of signoff/dimpl.toml" in said
 
 
 def test_a_missing_lef_fails(tmp_path, capsys, monkeypatch):
@@ -590,7 +590,7 @@ def test_an_unknown_family_fails(tmp_path, capsys, monkeypatch):
     config = configuration(tmp_path)
     monkeypatch.chdir(tmp_path)
     said = fails_writing_nothing(tmp_path, capsys, "--config", config)
-    assert "family 'flipflop' has no characteriser" in said
+    assert f"cells/{CELL}/{CELL}.toml: family 'flipflop' is none of latch" in said
 
 
 def settings_fail(tmp_path, capsys, monkeypatch, change):

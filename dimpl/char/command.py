@@ -162,9 +162,6 @@ def main(argv=None):
     parser.add_argument("--out", default="build", help="char/ and views/lib/ go here")
     args = parser.parse_args(argv)
     try:
-        unknown = [cell for cell in args.cells if cell not in project.cells(args.config)]
-        if unknown:
-            raise CharError(f"{' '.join(unknown)} not in [library] cells of {args.config}")
         return characterise(args)
     except (CharError, project.ConfigError) as error:
         print(f"dimpl char: FAIL: {error}", file=sys.stderr)
@@ -184,10 +181,7 @@ def characterise(args):
             raise CharError(f"corner {', '.join(unknown)} is not a [[corner]] of {args.config} "
                             f"({', '.join(corner.name for corner in corners)})")
         corners = [corner for corner in corners if corner.name in args.corner]
-    listed = project.cells(args.config)
-    cells = args.cells or listed
-    if set(cells) - set(listed):
-        raise CharError(f"cells must be among [library] cells of {args.config}: {' '.join(listed)}")
+    cells = project.chosen(args.cells, args.config)
     lef = project.library(args.config).get("lef", ["views/lef/{cell}.lef"])[0]
 
     found = {}
