@@ -471,15 +471,20 @@ def test_a_missing_netlist_fails(tmp_path, capsys, monkeypatch):
 
 
 @pytest.mark.parametrize("cut, says", [
-    (lambda lines: lines[:20], "has no .ends"),
+    (lambda lines: lines[:20], f".SUBCKT {CELL} of line 2 has no .ENDS"),
     (lambda lines: [line.replace(" VDD VDD sg13_lv_pmos", " VDD") for line in lines],
-     "cannot read"),
+     "is a VDD, not a kit transistor"),
     (lambda lines: [line.replace("e-16", "e-16x?") for line in lines], "cannot read"),
     (lambda lines: [line.replace(".subckt dimpl_latdice_1 D GATE Q VDD VSS",
                                  ".subckt dimpl_latdice_1 D GATE VDD VSS") for line in lines],
      "has ports D GATE VDD VSS"),
     (lambda lines: [line.replace(".subckt dimpl_latdice_1", ".subckt dimpl_other")
-                    for line in lines], "no .subckt dimpl_latdice_1"),
+                    for line in lines], "it does not end .SUBCKT dimpl_other"),
+    (lambda lines: [line.replace(".subckt dimpl_latdice_1", ".subckt dimpl_other")
+                    .replace(".ends dimpl_latdice_1", ".ends dimpl_other") for line in lines],
+     f"has no .SUBCKT {CELL}"),
+    (lambda lines: lines + [".subckt spare A", "X1 A sg13_lv_nmos w=1u", ".ends spare"],
+     "line 104: cannot read 'X1 A sg13_lv_nmos w=1u'"),
     (lambda lines: [line for line in lines if not line.startswith("X")], "holds no transistor"),
 ])
 def test_a_garbled_netlist_fails(tmp_path, capsys, monkeypatch, cut, says):

@@ -4,14 +4,13 @@ import sys
 import time
 from pathlib import Path
 
-from dimpl import project
+from dimpl import cdl, project
 from dimpl.char import latch as latches
 from dimpl.char import library
 from dimpl.char.decks import MOS_MODELS, SLEW_HIGH, SLEW_LOW, THRESHOLD, CharError, kit_corner
 from dimpl.char.runs import run_jobs, workers
 
 FAMILIES = ("latch",)
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*$")
 
 
 def configuration(path):
@@ -29,49 +28,23 @@ def configuration(path):
 
 
 def subcircuit(path, cell):
-    """(ports, inner nets) of the cell in an extracted netlist. A line that this reader cannot
-    place fails."""
-    path = Path(path)
-    if not path.is_file():
+    """(ports, inner nets) of the cell in an extracted netlist, read by dimpl/cdl.py, which
+    refuses a line it cannot read anywhere in the file."""
+    if not Path(path).is_file():
         raise CharError(f"no extracted netlist at {path} (`make extract` writes it)")
-    lines = []
-    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-    ports, elements, nets, inside, ended = None, [], [], False, False
-    for number, line in lines:
-        words = line.split()
-        key = words[0].lower()
-        if key == ".subckt" and len(words) > 1 and words[1] == cell:
-            ports, inside = [word for word in words[2:] if "=" not in word], True
-        elif key == ".ends" and inside:
-            inside, ended = False, True
-        elif inside:
-            nets += check_element(path, number, words)
-            elements.append(line)
-    if ports is None:
-        raise CharError(f"{path}: no .subckt {cell}")
-    if not ended:
-        raise CharError(f"{path}: .subckt {cell} has no .ends")
-    if not any(line[0] in "xXmM" for line in elements):
+    try:
+        found = cdl.cell(path, cell, "extracted netlist")
+    except cdl.CdlError as error:
+        raise CharError(str(error)) from None
+    nets = []
+    for element in found.elements:
+        if element.kind in "XM" and element.model not in MOS_MODELS:
+            raise CharError(f"{path}, line {element.line}: {element.name} is a {element.model}, "
+                            f"not a kit transistor ({' or '.join(MOS_MODELS)})")
+        nets += element.nets
+    if not any(element.kind in "XM" for element in found.elements):
         raise CharError(f"{path}: .subckt {cell} holds no transistor")
-    return ports, [net for net in dict.fromkeys(nets) if net not in ports]
-
-
-def check_element(path, number, words):
-    kind = words[0][0].upper()
-    nets = [word for word in words[1:] if "=" not in word]
-    if kind in "XM" and len(nets) == 5 and nets[-1] in MOS_MODELS:
-        return nets[1:-1]
-    if kind in "CR" and len(nets) == 3 and NUMBER.match(nets[-1]):
-        return nets[1:-1]
-    raise CharError(f"{path}, line {number}: cannot read {' '.join(words)[:80]!r} "
-                    f"(a kit transistor or a capacitor or resistor with its value)")
+    return found.ports, [net for net in dict.fromkeys(nets) if net not in found.ports]
 
 
 def cell_latch(cell, netlist):
