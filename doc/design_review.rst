@@ -2,10 +2,11 @@ Design review table
 ===================
 
 This table holds every finding of the design review of the plan (round 1, ids O, L and B,
-and round 2, ids R) and the four cases of the plan's second review (ids C1 to C4). Each row
-gives the case that fails, its severity, the fix or the reason there is none, and the test or
-run that covers it. A finding whose part is not built yet names its row in signoff/pending.
-Ids T hold what building dimpl_lattdice_1 found.
+rounds 2 and 3, ids R) and the four cases of the plan's second review (ids C1 to C4). Each
+row gives the case that fails, its severity, the fix or the reason there is none, and the test
+or run that covers it. A finding whose part is not built yet names its row in signoff/pending.
+Ids T hold what building dimpl_lattdice_1 found. Ids E hold what the third review measured on
+the project at commit 5011c06 and what the tests written for it found.
 
 Severity is high where the finding lets a wrong cell, figure or view pass sign-off, medium
 where it breaks a budget or a later step, and low where it only delays a part. Round 2 and
@@ -186,6 +187,51 @@ is the item of its report that judges the finding.
      - signoff run, check faults: near_pair, tests/faults/near_pair.patch, exchanges two columns
        of the compact generator's order so that x0's and x2's p+ drains stand 0.565 um apart,
        and the row pair_spacing fails.
+   * - R5
+     - A hit on an inner clock node of dimpl_lattdice_1 can leave a p node on the wrong side
+       of VDD/2 while the bit holds. On the schematic, stored 0, 500 fC on gn0 closes MB1
+       while TG1 still holds x0, and p1 ends at 0.10 V instead of 1.26 V. The latch then
+       draws 32 to 36 uA for as long as it holds, and inner_clock_upsets counts 0.
+     - high
+     - Not built yet. The plan puts the block transistors and dummies of TDICE storage on a
+       third driver c, and the locked row clock_strike_latent counts such runs. The clock
+       strike bench does not judge the storage nodes yet.
+     - Open (dimpl:spec:clock_strike_latent in signoff/pending).
+   * - R6
+     - The clock-strike row covered one cell. The bench strikes dimpl_latdice_1 only, and
+       dimpl_lattdice_1, which lists inner clocks, is never struck.
+     - high
+     - Not built yet. The bench is to strike every cell whose description lists inner_clocks
+       and fail when a listed cell has no run.
+     - Open (brief:spec:inner_clock_upsets_cells in signoff/pending).
+   * - R7
+     - The characterisation allowance did not hold. Two TDICE latches as master and slave cost
+       2.15 times one latch, so an F-DICE flip-flop would take about 390 CPU s a corner at the
+       present decks, and CI about 69 minutes.
+     - medium
+     - Allowances per storage kind in the plan (section 9), each lever measured on a
+       flip-flop-sized netlist first.
+     - Open under B1 (brief:char:cpu_budget).
+   * - R8
+     - The block's kit twin had other pins. sg13g2_dfrbpq_1 has RESET_B, and the kit has no
+       C-element or refresh flip-flop, so a twin of the whole block could not be generated.
+     - medium
+     - A table of twins with the wiring of each differing pin in the plan (section 12), and
+       both blocks' instance, net and pin counts printed beside the ratio.
+     - Not built yet (brief:study:block_twin).
+   * - R9
+     - The Liberty's own timing breaks the hold-current goal of 1 uA at typ. A write that the
+       typical Liberty allows leaves dimpl_lattdice_1 drawing more than 1 uA at the end of a
+       1 us hold, and the Liberty's leakage, the settled DC state, does not show it.
+     - medium
+     - None in the cell yet. The study gives the current against the write length at typ and
+       slow, the cell's note and the README say that the Liberty leakage is the settled state,
+       and the miss stands in signoff/pending. The pulse width keeps the settle criterion.
+     - The runs lattdice_hold_write_typ_ext_* and lattdice_hold_write_slow_ext_* of the deck
+       benches/lattdice_hold_write.sp on the extracted netlist, in "dimpl_lattdice_1: the
+       floating p nodes in hold, extracted", section "Supply current after a short write".
+       test_sim_hold_write.py::test_cell_meets_goal_after_a_half_nanosecond_write_at_typ is a
+       listed miss. Open (brief:study:lattdice_hold_current).
    * - C1
      - One clock driver feeding both transmission gates: one hit on gn or gp opens both,
        writes x0 and x2 together, and the latch flips.
@@ -286,6 +332,179 @@ is the item of its report that judges the finding.
        test_char.py::test_each_output_arc_is_the_first_write_of_its_own_transient,
        ::test_a_deck_of_several_transients_sets_each_one_up and
        ::test_a_run_that_writes_one_of_two_outputs_fails.
+   * - E1
+     - ``make``, the README's first command, failed in a fresh clone, because only .ci/run
+       made build/venv.
+     - medium
+     - The venv is a Makefile prerequisite. build/venv/requirements.txt is made from
+       pyproject.toml, and every target that runs Python depends on it. .ci/run calls
+       ``make venv``.
+     - test_make.py::test_a_newer_pyproject_remakes_the_venv_before_the_first_step. The clean
+       clone runs of ``.ci/run``.
+   * - E2
+     - CELLS reached only ``make gds``, so ``make gds lef checks spacing CELLS=dimpl_latdice_1``
+       in a fresh tree failed at lef, which wanted every cell's GDS.
+     - medium
+     - CELLS reaches gds, lef, checks, spacing, extract, lib and verilog. Each dimpl subcommand
+       refuses a name that is not in [library] cells (project.chosen). ``make``, block, views
+       and test take every cell and refuse CELLS before any step runs.
+     - test_make.py::test_cells_reaches_the_command_line_of_every_per_cell_step,
+       ::test_one_named_cell_writes_only_that_cells_file,
+       ::test_a_whole_library_target_refuses_cells_before_any_step and
+       ::test_a_name_not_in_the_library_is_refused.
+   * - E3
+     - A misspelt ``storage`` key in [layout] of dimpl_lattdice_1.toml, or no [layout] at all,
+       drew a DICE latch for the TDICE cell and the build exited 0. Unknown keys of a cell
+       description were ignored everywhere.
+     - medium
+     - A cell description is read against its family's schema (dimpl/project.py). Unknown
+       keys, missing keys and wrong types are refused with the file and the key named.
+       storage is required, and the drawing takes no default.
+     - test_project.py::test_misspelt_storage_key_is_refused,
+       ::test_description_without_layout_is_refused, ::test_unknown_key_is_refused,
+       ::test_build_of_a_misspelt_storage_fails and
+       ::test_latch_is_not_drawn_without_its_storage.
+   * - E4
+     - ``pins`` or ``storage_nodes`` given as a string was spelled out letter by letter in the
+       error, and a TOML syntax error gave a traceback without the file's name in
+       ``dimpl spacing`` and ``dimpl char``.
+     - low
+     - The schema names a string where a list or table is wanted, and every reader of a cell
+       description names the file of a syntax error.
+     - test_project.py::test_pins_as_a_string_are_named_as_a_string,
+       ::test_storage_nodes_as_a_string_are_named_as_a_string,
+       ::test_toml_syntax_error_names_the_file and
+       ::test_char_names_the_file_of_a_toml_syntax_error.
+   * - E5
+     - A junk line in a CDL passed ``dimpl spacing``, where KLayout's reader printed "Line
+       ignored" and the command exited 0. lef and check widths passed a CDL whose device model
+       was unknown.
+     - medium
+     - One reader of SPICE subcircuits, dimpl/cdl.py, serves lef, check widths, spacing and
+       char. A line it cannot read fails with the file and the line, and a CDL device other
+       than a sized sg13_lv_nmos or sg13_lv_pmos is refused.
+     - test_cdl.py::test_unreadable_line_is_named_with_file_and_line,
+       ::test_lef_refuses_a_junk_line, ::test_lef_refuses_a_device_of_another_model,
+       ::test_width_count_refuses_a_junk_line and
+       ::test_width_count_refuses_a_device_of_another_model.
+       test_spacing.py::test_cdl_with_a_line_it_cannot_read_fails and
+       ::test_cdl_device_of_another_model_fails.
+   * - E6
+     - dimpl/template.toml was read without its rules. A rail at plus or minus 0.223 um, off
+       the 5 nm grid, reached the LEF, 0.2204 was rounded quietly, ``nmos_min_w_um = -0.50``
+       switched the width check off and it passed, an NWell overhang of -0.24 passed the
+       template check, and a missing key or a string gave a bare KeyError or TypeError.
+     - high
+     - The template loader checks each value against the rule it follows and names it: the
+       grid without rounding, signs, ascending spans, rails at the row's edges, ties under
+       their rails, and NW.e, NW.f and pSD.c1 read from the kit's rule-value table. A
+       missing, unknown or mistyped key is named with its table.
+     - test_template.py::test_value_off_the_grid_is_refused_not_rounded,
+       ::test_zero_or_negative_size_is_refused, ::test_nwell_overhang_below_nw_e_is_refused,
+       ::test_missing_key_is_named_with_its_table, ::test_wrong_type_is_named_with_its_table
+       and ::test_each_reader_of_a_refused_template_fails_and_names_it.
+   * - E7
+     - The spacing bench, behind the row pair_spacing, read an extracted netlist with no
+       ``.ends`` and a line it could not read, and printed ``least_pair_um = 2.000`` with exit 0.
+     - high
+     - The extracted netlist is read by dimpl/cdl.py, which refuses a subcircuit without
+       ``.ends`` and any line it cannot read, anywhere in the file.
+     - test_spacing.py::test_extracted_netlist_without_ends_fails,
+       ::test_extracted_netlist_with_a_garbled_line_for_its_ends_fails,
+       ::test_extracted_netlist_with_a_line_it_cannot_read_fails and
+       ::test_unreadable_line_in_another_subcircuit_of_the_netlist_fails.
+   * - E8
+     - tests/test_verilog.py skipped its five tests of the built Liberty when the Liberty was
+       missing, so pytest passed after ``make gds extract`` alone.
+     - medium
+     - The tests fail and name the file and ``make lib``.
+     - test_verilog.py::test_missing_built_liberty_fails_naming_file_and_make_lib.
+   * - E9
+     - The ngspice runs of the characteriser and of the strike bench had no time-out, so a
+       hung run never ended and never failed.
+     - medium
+     - Each run has a time-out that stops it and fails naming its deck, 600 s in
+       dimpl/char/runs.py and 300 s in benches/strike.py, many times the slowest run measured.
+       It is a guard and shapes no result. After a failure the characteriser starts no queued
+       run.
+     - test_char.py::test_a_run_that_never_ends_fails_at_its_time_out_naming_its_deck.
+       test_strike.py::test_hung_run_is_stopped_and_fails_naming_its_deck and
+       ::test_time_out_passed_to_a_run_is_kept.
+   * - E10
+     - A mutation draw over dimpl/char, dimpl/spacing.py, dimpl/checks and the strike benches
+       (seed 20261221, 40 mutants) left 13 gaps, among them the number pattern of a printed
+       value, the CPU seconds of a run, the leakage unit of the written Liberty, the 1 %
+       settle of an event, the GLITCH bound of a hold reference, the maximum step of a long
+       deck, the sense of a strike's charge and the rows that the pair study reads.
+     - medium
+     - A test for each gap. Each test failed under a scratch edit of the code it guards.
+     - test_char.py::test_a_printed_value_is_read_back, ::test_cpu_seconds_are_user_and_system_time,
+       ::test_a_pulse_trial_holds_d_at_the_level_it_writes,
+       ::test_q_short_of_its_rail_at_an_events_end_fails,
+       ::test_a_hold_reference_may_move_q_by_glitch_and_no_more,
+       ::test_search_refuses_a_train_that_does_not_rise,
+       ::test_a_deck_steps_at_most_1_ns_and_a_fiftieth_of_its_length and
+       ::test_a_long_margin_reference_short_of_its_level_fails.
+       test_library.py::test_leakage_delay_and_capacitance_read_back_in_their_units and
+       ::test_the_header_states_the_thresholds_and_criteria_that_the_measurement_uses.
+       test_strike.py::test_charge_against_the_level_counts_a_wrong_sense.
+       test_pairs.py::test_spacing_row_this_bench_does_not_read_fails.
+   * - E11
+     - Limits and refusals had no case at all: the width check's L, m and ng, a GDS without
+       the cell, most items of the template check, the spacing's missing CDL, storage nodes
+       and kit layer, the characteriser's netlist, pin, LEF, corner and PDK_ROOT refusals,
+       garbled waves, the Liberty writer's refusals, the worst and least that the clock-strike
+       bench and the pair study pick, and benches/kit_row.py.
+     - medium
+     - A test for each, the picks with unequal values in both orders.
+     - test_check_widths.py::test_short_length_fails, ::test_gds_without_the_cell_fails and the
+       finger cases. test_check_template.py::test_nwell_each_edge_5nm_off_fails,
+       ::test_short_psd_band_fails and the other template cases added with this row.
+       test_spacing.py::test_missing_cdl_fails, ::test_description_without_readable_storage_nodes_fails
+       and ::test_layout_without_a_kit_layer_fails. test_char.py::test_a_missing_or_incomplete_corner_fails,
+       ::test_an_unset_or_empty_pdk_root_fails, ::test_garbled_waves_fail_naming_their_folder and
+       the other refusals added with this row. test_library.py. test_strike.py::test_clock_bench_reports_the_greatest_charge_error
+       and ::test_clock_bench_counts_every_upset. test_pairs.py::test_report_gives_the_least_charge_of_a_pair
+       and the report tests beside it. test_kit_row.py.
+   * - E12
+     - The tests of E9 to E11 found faults in the characteriser. After a failed run a worker
+       started the next queued run. A nan in a Liberty attribute passed, since liberty-parser
+       reads it as a word. A nan in the waves or a short row gave a misleading message. A
+       latch whose function and enable named the same pin was accepted. The 50, 20 and 80 %
+       thresholds were literals in four places, the Liberty header among them.
+     - medium
+     - A stop flag keeps a run from starting after a failure. nan is refused in attributes,
+       tables and waves with its own message. function and enable must differ. The thresholds
+       are constants in dimpl/char/decks.py, which the measurement and the header share. No
+       figure changed, and the written Liberty text is byte-equal to before.
+     - test_char.py::test_a_run_that_never_ends_fails_at_its_time_out_naming_its_deck (the
+       second run never starts), ::test_garbled_waves_fail_naming_their_folder and
+       ::test_a_latch_without_one_output_and_two_named_inputs_fails.
+       test_library.py::test_a_value_that_is_not_a_number_is_refused and
+       ::test_the_header_states_the_thresholds_and_criteria_that_the_measurement_uses.
+   * - E13
+     - The tests of E11 found faults in the own checks and benches. The template check passed
+       a rail or a signal pin with a second, different label. benches/kit_row.py could pair a
+       macro with the next macro's SIZE and crashed with a traceback on a missing file. The
+       pair study let a second spacing row for a pair overwrite the first.
+     - medium
+     - A rail carries one label, naming its net, and a signal pin one label. kit_row.py reads
+       each MACRO block alone and fails with a message on a missing or garbled file. The pair
+       study refuses a second row for a pair and bit.
+     - test_check_template.py::test_rail_with_a_second_label_fails and
+       ::test_pin_with_two_labels_fails. test_kit_row.py::test_width_comes_from_the_macro_size
+       and ::test_garbled_kit_lef_fails. test_pairs.py::test_spacing_table_with_a_second_row_for_a_pair_fails.
+   * - E14
+     - At slow a write that the slow Liberty allows, D's fall 0.486 ns before GATE falls,
+       leaves p1 of a stored 0 below VDD/2 at the end of a 1 us hold, so that node's
+       protection is gone though the bit holds. The settle criterion holds each p node within
+       10 % of VDD of its long-margin level, not on its side of VDD/2.
+     - high
+     - None yet. The criterion or the cell must change, and either moves the Liberty.
+     - The runs lattdice_hold_write_slow_ext_write_one_0p711n_write_zero_0p486n and
+       lattdice_hold_write_slow_ext_write_0p5n print fails = 1 and fails = 3 ("dimpl_lattdice_1:
+       the floating p nodes in hold, extracted", section "Supply current after a short write").
+       Open (brief:study:lattdice_short_write_p_node).
 
 Figures
 -------
@@ -332,7 +551,10 @@ Known misses of the tests
 
 A mutation draw on the own checks and the strike bench (one token changed per mutant, pytest
 on a copy, seed 20261220) left survivors. Tests now kill each of them except the first below.
-The others in this list are weaknesses found by reasoning, not by a failing case.
+A second draw (seed 20261221, 40 mutants, row E10) left 13 gaps, each now with a test, and 4
+survivors that the review judged equivalent. Those four are not named in the review's
+findings and were not drawn again here. The test of the half-nanosecond write is a listed
+miss. The others in this list are weaknesses found by reasoning, not by a failing case.
 
 .. list-table::
    :header-rows: 1
@@ -376,3 +598,43 @@ The others in this list are weaknesses found by reasoning, not by a failing case
      - A p node keeps the level that the last writes and closes left it, and the settle
        criterion compares it with a long-margin cycle of the same train. Each train runs in
        its own deck from the operating point, so the figures repeat from run to run.
+   * - tests/test_sim_hold_write.py, ``test_cell_meets_goal_after_a_half_nanosecond_write_at_typ``
+     - A strict xfail. dimpl_lattdice_1 draws 875 / 1715 nA at the end of a 1 us hold after a
+       0.5 ns write at typ, against the goal of 1 uA.
+     - Row R9. The cell does not meet the goal yet (brief:study:lattdice_hold_current).
+   * - benches/sim.sh
+     - Its ngspice runs have no time-out, unlike those of the characteriser and the strike
+       bench (row E9).
+     - The study decks run from the command line and gate nothing in CI. A hung run there is
+       seen and stopped at the terminal.
+   * - dimpl/project.py, the cell schema
+     - The schema checks keys and types, not what they refer to. That function and enable name
+       input pins is judged by ``dimpl char`` only, and the levels of [storage_levels] by the
+       spacing only.
+     - Each of those readers refuses a wrong reference with the file named, so no wrong value
+       passes. The schema only gives the earlier error.
+   * - dimpl/template.py, the [psd] overhang and [tid]
+     - The pSD overhang must be at least 0, and the [tid] limits only positive.
+     - The first follows from abutment, where the pSD bands of two cells must meet, and is not
+       a kit rule value. The kit gives no floor for the [tid] policy, whose limits are the
+       plan's (section 3).
+   * - dimpl/checks/template.py, labels
+     - A stray Metal1 label that stands on no pin is not looked for.
+     - The LEF writer takes its pins from labelled Metal1.pin shapes, so such a label makes no
+       pin.
+   * - dimpl/char/runs.py, a failed run
+     - Runs that are already running when another fails still run to their end, up to the
+       time-out. Only queued runs are stopped.
+     - Not changed. At most as many runs as the pool has workers are running, and each ends
+       within its time-out.
+   * - dimpl/cdl.py, statements it refuses
+     - ``.param``, ``.include``, ``.global``, ``$`` comments and V and D lines are refused. The
+       stand-in netlists tests/cases/strike_standin.cdl and lattdice_hold_standin.cdl use some
+       of them.
+     - dimpl reads only the cells' CDL and signoff's extracted netlists, which hold none of
+       them. The stand-ins are read by the benches and ngspice alone.
+   * - Makefile, ``make lib CELLS=...``
+     - With CELLS the Liberty files in build/views/lib hold only the named cells, and a later
+       ``make views`` would copy them.
+     - The Makefile says so beside the target, and ``make views`` is never run by CI. Whether
+       signoff's liberty check refuses a Liberty that lacks a cell of [library] was not tried.
