@@ -179,21 +179,12 @@ def cdl_of(tmp_path, *devices):
     return cdl
 
 
-@pytest.mark.parametrize("factors, refused", [("m=0 ng=1", "m: '0'"), ("m=1 ng=0", "ng: '0'"),
-                                               ("m=0 ng=0", "ng: '0'")])
-def test_cdl_device_of_no_finger_fails(tmp_path, factors, refused):
+@pytest.mark.parametrize("factors, refused", [
+    ("m=0 ng=1", "m: '0'"), ("m=1 ng=0", "ng: '0'"), ("m=0 ng=0", "ng: '0'"),
+    ("m=1 ng=2.5", "ng: '2.5'"), ("m=1.5 ng=2", "m: '1.5'"), ("m=two ng=1", "m: 'two'"),
+])
+def test_cdl_device_not_of_whole_fingers_fails(tmp_path, factors, refused):
     # beside a device of one finger, so the sum stays above 0 and only this refusal can fail
-    bad = f"MN0 Y A VSS VSS sg13_lv_nmos {factors} w=0.50u l=0.13u"
-    cdl = cdl_of(tmp_path, bad, "MP0 Y A VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1")
-    with pytest.raises(widths.CdlError) as error:
-        widths.cdl_fingers(cdl, CELL)
-    name, value = refused.split(": ")
-    assert str(error.value) == f"{cdl}, line 2: MN0: {name} is not a whole number of at least 1: {value}"
-
-
-@pytest.mark.parametrize("factors, refused", [("m=1 ng=2.5", "ng: '2.5'"), ("m=1.5 ng=2", "m: '1.5'"),
-                                               ("m=two ng=1", "m: 'two'")])
-def test_cdl_device_of_fractional_fingers_fails(tmp_path, factors, refused):
     bad = f"MN0 Y A VSS VSS sg13_lv_nmos {factors} w=0.50u l=0.13u"
     cdl = cdl_of(tmp_path, bad, "MP0 Y A VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1")
     with pytest.raises(widths.CdlError) as error:
