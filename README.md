@@ -61,14 +61,15 @@ C2). signoff/pending also holds the cells, views, studies and faults of the plan
 built yet, and the clock-strike row for dimpl_lattdice_1, which the bench does not strike.
 
 `make views` copies the built views into views/ (the committed ones). CI never runs it.
-`bash .ci/run` installs what the build uses, then runs `make` and `make test`, as CI does. Its
-run at commit 04833f2 on 8 cores, with other jobs on the machine, took 569.5 s of wall time:
+`bash .ci/run` installs what the build uses, then runs `make` and `make test`, as CI does. On a
+clean clone of commit c528fa1 with an empty HOME, run under `taskset -c 0,1` (2 cores), it took
+805.3 s of wall time:
 
 | step | wall seconds |
 |---|---|
-| install | 38.5 |
-| `make` | 401.7 |
-| `make test` | 129.3 |
+| install | 32.4 |
+| `make` | 598.6 |
+| `make test` | 174.3 |
 
 ## The dimpl command
 
