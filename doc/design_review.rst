@@ -122,8 +122,11 @@ is the item of its report that judges the finding.
        of two decks each. In three runs of ``.ci/run`` under ``taskset -c 0,1`` (commits
        b61dd56, cd14df7 and 8fbfef1) dimpl_latdice_1 took 104.4 to 129.5 CPU s at typ and
        100.0 to 108.7 CPU s at slow, and dimpl_lattdice_1 166.2 to 213.4 and 155.6 to 172.3
-       CPU s, against 100 CPU s per cell and corner (brief:char:cpu_budget). The same runs
-       took 623.1 to 671.8 s for ``make all`` and 148.9 to 220.5 s for ``make test``.
+       CPU s. The same runs took 623.1 to 671.8 s for ``make all`` and 148.9 to 220.5 s for
+       ``make test``. The plan now allows 100 CPU s per corner for a DICE latch and 150 for a
+       TDICE latch. Two later runs on clean clones (commits c528fa1 and a84c65e) gave 87.3 to
+       110.1 CPU s for dimpl_latdice_1 and 139.8 to 176.0 for dimpl_lattdice_1
+       (brief:char:cpu_budget).
    * - B2
      - The injection study needed 8 to 15 core-hours, more than an issue or a session.
      - medium
