@@ -14,15 +14,20 @@ class ConfigError(Exception):
     pass
 
 
-def load(config=CONFIG):
-    path = Path(config)
+def read_toml(path, error=ConfigError, what="file"):
+    """A TOML file; a missing file or a syntax error is raised as error, naming the file."""
+    path = Path(path)
     if not path.is_file():
-        raise ConfigError(f"no sign-off configuration at {path}")
+        raise error(f"no {what} at {path}")
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: {error}") from None
+    except tomllib.TOMLDecodeError as fault:
+        raise error(f"{path}: {fault}") from None
+
+
+def load(config=CONFIG):
+    return read_toml(config, what="sign-off configuration")
 
 
 def library(config=CONFIG):
@@ -57,13 +62,7 @@ def cell_settings(cell):
     """cells/CELL/CELL.toml: pins, function, storage nodes and PCell parameters, after the
     description is checked against its family's schema."""
     path = Path("cells") / cell / f"{cell}.toml"
-    if not path.is_file():
-        raise ConfigError(f"no cell description at {path}")
-    try:
-        with open(path, "rb") as handle:
-            settings = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: {error}") from None
+    settings = read_toml(path, what="cell description")
     check_description(settings, path)
     return settings
 

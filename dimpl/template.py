@@ -4,12 +4,11 @@ import json
 import math
 import os
 import re
-import tomllib
 from decimal import Decimal
 from functools import lru_cache
 from pathlib import Path
 
-from dimpl import tech
+from dimpl import project, tech
 
 TEMPLATE = Path(__file__).with_name("template.toml")
 RULE_VALUES = Path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
@@ -44,14 +43,7 @@ class TemplateError(Exception):
 def load(path=TEMPLATE):
     """The template at path, after every value is checked; TemplateError names the first
     value that breaks a rule, with its table and key."""
-    path = Path(path)
-    if not path.is_file():
-        raise TemplateError(f"no row template at {path}")
-    try:
-        with open(path, "rb") as handle:
-            template = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{path}: {error}") from None
+    template = project.read_toml(path, TemplateError, "row template")
     check(template, path)
     return template
 

@@ -10,7 +10,6 @@ import argparse
 import re
 import sys
 import textwrap
-import tomllib
 from decimal import Decimal
 from pathlib import Path
 
@@ -408,7 +407,7 @@ def main(argv):
         try:
             family = project.cell_settings(cell).get("family")
             text_out = model(library, cell, family, args.lib)
-        except (VerilogError, project.ConfigError, tomllib.TOMLDecodeError) as error:
+        except (VerilogError, project.ConfigError) as error:
             # a stale model must not outlive the Liberty that failed
             target.unlink(missing_ok=True)
             print(f"dimpl verilog: FAIL: {cell}: {error}", file=sys.stderr)
