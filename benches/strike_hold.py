@@ -86,9 +86,14 @@ def target(cell, netlist):
     storage = tuple(described.get("storage_nodes", ()))
     if not storage:
         raise strike.StrikeError(f"{cell} lists no storage nodes")
+    clocks = tuple(described.get("inner_clocks", ()))
+    names = [n.lower() for n in storage + clocks]
+    for name in names:
+        if names.count(name) > 1:
+            raise strike.StrikeError(f"{cell} lists node {name} twice")
     if not Path(netlist).is_file():
         raise strike.StrikeError(f"no netlist {netlist} for {cell}")
-    return Target(cell, str(netlist), storage, tuple(described.get("inner_clocks", ())))
+    return Target(cell, str(netlist), storage, clocks)
 
 
 def library_targets(bench_cell=None, bench_netlist=None):
@@ -274,6 +279,11 @@ def plan(job, corner, state, held, kinds):
 
 
 def sweep(jobs, corners, out, hold_ms):
+    # A cell or corner given twice would run twice in one folder at once and count twice.
+    asked = [(job.cell, corner.name) for job in jobs for corner in corners]
+    for cell, corner in asked:
+        if asked.count((cell, corner)) > 1:
+            raise strike.StrikeError(f"{cell} at {corner} is asked for twice")
     for job in jobs:
         strike.check_nodes(job.netlist, job.cell, list(job.storage) + list(job.clocks))
     cases = [(job, corner, state) for job in jobs for corner in corners for state in STATES]
@@ -296,6 +306,12 @@ def sweep(jobs, corners, out, hold_ms):
 
 
 def report(helds, runs, storage):
+    if not runs:
+        raise strike.StrikeError("no hit was run")
+    for cell in storage:
+        if not any(r.cell == cell for r in runs):
+            raise strike.StrikeError(f"{cell} has no run")
+
     for (cell, corner, state), held in helds.items():
         for node in storage[cell]:
             print(f"{cell}_{corner}_d{state}_{node}_held_v = {held[node + '_held_v']:.4f}")
@@ -304,11 +320,7 @@ def report(helds, runs, storage):
         name = f"{r.cell}_{r.corner}_d{r.state}_{r.node}_{r.q_fc:g}fc"
         print(f"{name}_upset = {r.upset}")
         print(f"{name}_supply_na = {r.supply_na:.3f}")
-    if not runs:
-        raise strike.StrikeError("no hit was run")
     for cell in storage:
-        if not any(r.cell == cell for r in runs):
-            raise strike.StrikeError(f"{cell} has no run")
         print(f"{cell}_upsets = {sum(r.upset for r in runs if r.cell == cell)}")
     print(f"runs = {len(runs)}")
     print(f"upsets = {sum(r.upset for r in runs)}")
