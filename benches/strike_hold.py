@@ -357,6 +357,9 @@ def main(argv=None):
         if not args.hold_ms > 0:
             raise strike.StrikeError(f"the hold must be above 0 ms, not {args.hold_ms} ms")
         if args.signoff:
+            if args.cell or args.netlist or args.corner:
+                raise strike.StrikeError("--signoff takes its cell, netlist and corner from "
+                                         "signoff, not from --cell, --netlist or --corner")
             corners = [signoff_corner()]
             jobs = library_targets(args.signoff, os.environ["SIGNOFF_NETLIST"])
             out = os.environ["SIGNOFF_DIR"]

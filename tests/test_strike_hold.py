@@ -495,6 +495,16 @@ def test_signoff_entry_with_a_garbled_vdd_is_refused(tmp_path, monkeypatch, caps
             "SIGNOFF_VDD is not a number: 1.2V")
 
 
+@pytest.mark.parametrize("given", [("--cell", CELL), ("--netlist", "x.cdl"), ("--corner", "typ")])
+def test_signoff_entry_with_its_own_cell_netlist_or_corner_is_refused(tmp_path, monkeypatch,
+                                                                       capsys, given):
+    describe(tmp_path, ["nb"], ["ck"])
+    signoff_library(monkeypatch, tmp_path, [CELL])
+    monkeypatch.setattr(strike, "run_deck", no_run)
+    refused(capsys, bench(monkeypatch, tmp_path, "--signoff", CELL, *given),
+            "--signoff takes its cell, netlist and corner from signoff")
+
+
 def test_signoff_cell_outside_the_library_is_refused(tmp_path, monkeypatch, capsys):
     describe(tmp_path, ["nb"], ["ck"])
     describe(tmp_path, ["nb"], ["ck"], cell=TWIN)
