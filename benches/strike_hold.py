@@ -15,7 +15,8 @@ one. Each inner clock is struck with 500 fC the same way. The pulse is strike.py
 usage, from the project root:
   python3 benches/strike_hold.py [--cell CELL --netlist FILE] [--corner typ --corner slow]
         [--hold-ms 10] [--out build/strike/hold]
-      by default every cell of [library], on build/extracted/CELL.spice, at typ and slow
+      by default every cell of [library], on build/extracted/CELL.spice, at typ and slow;
+      the study corners slow_cold and slow_0c are mos_ss at 1.08 V and -40 C or 0 C
   python3 benches/strike_hold.py --signoff CELL
       as a signoff [[bench]] command: CELL from $SIGNOFF_NETLIST with $SIGNOFF_HEADER, the
       other cells from build/extracted, in $SIGNOFF_DIR
@@ -43,7 +44,7 @@ JUDGE_AFTER_PS = 20000.0            # upset judged this long after the pulse sta
 STORAGE_FC = (500.0, 1000.0)
 CLOCK_FC = (500.0,)
 STATES = (0, 1)
-STUDY_CORNERS = {"cold": ("mos_ss", 1.08, -40)}
+STUDY_CORNERS = {"slow_cold": ("mos_ss", 1.08, -40), "slow_0c": ("mos_ss", 1.08, 0)}
 CONFIG = Path("signoff/dimpl.toml")
 
 
