@@ -6,7 +6,8 @@ rounds 2 and 3, ids R) and the four cases of the plan's second review (ids C1 to
 row gives the case that fails, its severity, the fix or the reason there is none, and the test
 or run that covers it. A finding whose part is not built yet names its row in signoff/pending.
 Ids T hold what building dimpl_lattdice_1 found. Ids E hold what the third review measured on
-the project at commit 5011c06 and what the tests written for it found.
+the project at commit 5011c06 and what the tests written for it found. Ids F hold faults found
+in the cells after that review.
 
 Severity is high where the finding lets a wrong cell, figure or view pass sign-off, medium
 where it breaks a budget or a later step, and low where it only delays a part. Round 2 and
@@ -508,6 +509,13 @@ is the item of its report that judges the finding.
        lattdice_hold_write_slow_ext_write_0p5n print fails = 1 and fails = 3 ("dimpl_lattdice_1:
        the floating p nodes in hold, extracted", section "Supply current after a short write").
        Open (brief:study:lattdice_short_write_p_node).
+   * - F1
+     - After a 10 ms hold at slow, dimpl_lattdice_1's p nodes at 1 leak to 0.31 V, and 12 of
+       24 single hits upset it.
+     - high
+     - None drawn yet. PMOS partners mend the schematic (study/partners.cdl).
+     - Open (dimpl:spec:held_strike_upsets).
+       test_strike_hold.py::test_floating_p_nodes_give_way_after_a_long_hold.
 
 Figures
 -------
@@ -641,3 +649,18 @@ miss. The others in this list are weaknesses found by reasoning, not by a failin
        ``make views`` would copy them.
      - The Makefile says so beside the target, and ``make views`` is never run by CI. Whether
        signoff's liberty check refuses a Liberty that lacks a cell of [library] was not tried.
+   * - benches/strike_hold.py, the strike direction
+     - A node is struck in the sense that its side of VDD/2 sets, however close to VDD/2 it
+       sits, and a node held within a few millivolts of VDD/2 can void its run when it drifts
+       across before the pulse. In the cell before the partners, p1 and p3 sat at 0.40 V at
+       slow and, with n+ diffusion only, were never struck.
+     - Not changed. A void run fails the bench, and a node that has drifted towards the other
+       side is what the bench exists to find through the hits on its neighbours.
+   * - benches/strike_hold.py, diffusions
+     - The diffusion kinds are read from the cell's own MOS lines. A node whose diffusion sits
+       in a called subcircuit counts as having none and is never struck.
+     - The CDL and the extracted netlists of both latches are flat.
+   * - benches/strike.py, ``spice_line``
+     - " / " is dropped from every line that is not a MOS line, a division in a B source
+       included.
+     - The project's netlists hold MOS lines only. The held-strike stand-in works round it.

@@ -7,7 +7,8 @@ VDD - Vtn. While GATE=0 it is open, pi floats, and a strike on two x nodes canno
 PMOS gates. The rest of the cell follows dimpl_latdice_1: the input inverter, two clock drivers
 (one per transmission gate), TG1 and TG2 writing db into x0 and x2, the cut devices MC0 and MC2
 (N1 and N2 of the plan) and the output inverter. The cell has 40 devices, 12 more than
-dimpl_latdice_1.
+dimpl_latdice_1. Once it has held its bit for long at slow, a single hit can upset it
+(section 7).
 
 The sizes were chosen for the hold current, the cell's main figure. A floating p node at 1
 that sits near VDD - Vtn lets its PMOS conduct against the NMOS that holds the x node at 0.
@@ -31,6 +32,8 @@ beside this note.
 | slow | mos_ss | 1.08 V | 125 C | Liberty corner |
 | sf | mos_sf | 1.08 V | 125 C | write-ratio check (slow NMOS, fast PMOS) |
 | sfc | mos_sf | 1.08 V | -40 C | the same, cold |
+| slow_cold | mos_ss | 1.08 V | -40 C | hits after a long hold (section 7) |
+| slow_0c | mos_ss | 1.08 V | 0 C | the same |
 
 ## 1. Devices
 
@@ -180,7 +183,8 @@ Each idea was run with the hold deck at typ, slow and sf, either as a variant sc
 study/ (the run's suffix names it) or as width overrides on the cell's CDL. The table gives the
 higher of the two stored bits. The p node at 1 10 ns after the close is given at typ. These
 runs, the items below included, were made with the clock driver's stage 2 PMOS MPA2 and MPB2
-at 0.64 um and MPB1 at 1.00 um, before they were widened (section 1).
+at 0.64 um and MPB1 at 1.00 um, before they were widened (section 1), except the two variants
+with PMOS partners and item 8.
 
 | variant | run suffix | p at 1, 10 ns, typ | typ, 1 us / 10 ms | slow, 1 us / 10 ms | sf, 10 ms | fails (typ, slow) |
 |---|---|---|---|---|---|---|
@@ -196,6 +200,8 @@ at 0.64 um and MPB1 at 1.00 um, before they were widened (section 1).
 | PMOS dummies 0.42 in the n-well | `_pmos_dummy` | 0.869 V | 39.5 / 101 nA | 59.6 / 2.3 nA | 28.2 nA | 0, 0 |
 | MB0, MB2 on driver a, MB1, MB3 on driver b | `_pairing` | 0.935 V | 8.2 / 275 nA | 20.8 / 7798 nA | | 0, 0 |
 | MC0, MC2 on the VSS side of MN0, MN2 | `_cut_vss` | 0.934 V | 8.3 / 276 nA | 21.1 / 7798 nA | | 0, 0 |
+| PMOS partners beside the block transistors, wider first clock stages | `_partners` | 1.380 V | 0.43 / 0.42 nA | 2.47 / 2.57 nA | 29.6 nA | 0, 0 |
+| the same without dummies | `_partners_no_dummy` | 1.126 V | 0.47 / 0.42 nA | 2.65 / 2.57 nA | 29.6 nA | 0, 0 |
 
 1. Dummies. Without them a p node at 1 falls at the close and the PMOS it drives conducts, as
    the plan's probe found. With them it rises, and the current 1 us after the close falls by
@@ -224,6 +230,30 @@ at 0.64 um and MPB1 at 1.00 um, before they were widened (section 1).
    x0 (x2) and the pull-down, as in dimpl_latdice_1.
 7. Clock driver. MPA1 = MPB1 at 0.64, 0.80 and 0.90 um gives gn rises of 106.6, 85.4 and
    76.5 ps at slow (`lattdice_write_slow_mpa1_w0p64_mpb1_w0p64` and the like).
+8. PMOS partners (study variant partners). PMOS devices MBP0..MBP3, 0.42 um, from x(i-1) to
+   pi with gate gn, beside the block transistors. A p node at 1 is then written to VDD, and in
+   hold MBPi's off current holds it there against the leakage of its n+ diffusions, as MBi's
+   holds a p node at 0. After 10 ms a p node at 1 stands at 1.196 V at typ and 1.079 V at slow,
+   where the cell's falls to 0.396 V at slow. No single hit upsets the variant after a long
+   hold at typ or slow (section 7). The partners add 0.84 um of gate to each gn, so the first
+   clock stages are wider: with the cell's first stages gn0 rises in 82.2 ps at slow on the
+   schematic (`lattdice_write_slow_partners_mna1_w0p5_mnb1_w0p5_mpa1_w1p0_mpb1_w1p04`), and
+   with MNA1 = MNB1 = 0.64 um and MPA1 = MPB1 = 1.30 um the slowest edge is 67.1 ps
+   (`lattdice_write_slow_partners`). The variant passes the hold and write decks at typ,
+   slow, sf and sfc (`lattdice_hold_CORNER_partners`, `lattdice_write_CORNER_partners`,
+   fails 0). A p node at 1 rises above VDD at each close, to 1.380 V at typ 10 ns after it,
+   because its dummy takes up more charge than MBi pushes onto a node at VDD. After a 0.5 ns
+   write it draws 0.40 / 0.43 nA at the end of the 1 us hold at typ
+   (`lattdice_hold_write_typ_partners_write_0p5n`). Without the dummies a p node at 0 is
+   pushed 0.158 V below VSS at the close at typ, outside the write deck's 10 % of VDD
+   (`lattdice_write_typ_partners_no_dummy`, fails 3, and fails 3 at slow, sf and sfc). At
+   sfc the variant's p nodes at 0 still rise past VDD/2 in a long hold, after 682 / 689 us
+   (`lattdice_hold_sfc_partners`), and neither removing the dummies nor widening MB0..MB3 to
+   1.00 or 2.00 um brings them below VDD/2 after 10 ms (0.957, 0.907 and 0.815 V,
+   `lattdice_hold_sfc_partners_no_dummy` and `lattdice_hold_sfc_partners_mb0_w1p0_mb1_w1p0_mb2_w1p0_mb3_w1p0`
+   and the like). The layout generator has not drawn the variant within the area goal with
+   every inner clock edge under 100 ps and every p node at 0 within 10 % of VDD on the
+   extracted netlist (signoff/pending, dimpl:spec:held_strike_upsets).
 
 ## 6. Liberty beside dimpl_latdice_1
 
@@ -266,9 +296,45 @@ dimpl_latdice_1's note, section 5, gives its figures beside sg13g2_dlhq_1 from t
    few nanoseconds after a write gave Q's slew after GATE rises 5 to 7 % under signoff's
    simulation at three table points (design review, row T5).
 
-## 7. Not covered
+## 7. Hits after a long hold (bench `held_strike`)
 
-1. Strikes on the storage nodes, p nodes included: the injection study.
+benches/strike_hold.py writes each stored bit by a 2 ns GATE pulse, holds it with GATE low
+and D opposite, and then strikes one node of the held latch. Each storage node is struck with
+500 and 1000 fC in the sense its diffusion allows, and each inner clock with 500 fC. The
+upset is judged 20 ns after the pulse start. signoff runs the bench as held_strike, on the
+extracted netlist at typ and slow after a 10 ms hold, behind the rows held_strike_upsets,
+held_strike_charge_error and held_strike_wrong_sense. A run by hand is `python3
+benches/strike_hold.py --cell dimpl_lattdice_1 --netlist NETLIST [--hold-ms MS] [--corner C]
+--out DIR`.
+
+| netlist | hold | corner | runs | upsets |
+|---|---|---|---|---|
+| extracted, signoff's held_strike at commit d8b9e70 | 10 ms | typ | 32 | 0 |
+| extracted, the same run | 10 ms | slow | 24 | 12 |
+| this CDL, as its copy tests/cases/lattdice_floating_p.cdl (build/strike/hold_floating_p) | 10 ms | typ and slow | 56 | 8 |
+| this CDL (build/strike/hold_cell_cold) | 100 ms | slow_cold and slow_0c | 80 | 12 |
+| study variant partners (build/strike/hold_partners) | 10 ms | typ and slow | 80 | 0 |
+| study variant partners (build/strike/hold_partners_1s) | 1 s | typ and slow | 80 | 0 |
+| study variant partners (build/strike/hold_partners_cold) | 100 ms | slow_cold and slow_0c | 80 | 12 |
+
+1. At slow the p nodes at 1 of the cell leak to 0.31 to 0.34 V within the 10 ms hold
+   (section 2, item 3). The PMOS pair that such a node gates then conducts into an x node at
+   0, which only its NMOS holds. A hit that pulls the x node gating that NMOS down, or a hit
+   on gn0, gn2 or gp2 that opens a transmission gate or a block transistor, lets the latch
+   flip. On the extracted netlist the hits on x0, x2 and x3, at 500 and 1000 fC, and on gn0,
+   gn2 and gp2 upset it with a stored 0, and the hits on x3 and gn0 with a stored 1. On the
+   schematic 8 hits upset it, all with a stored 0.
+2. The study variant with PMOS partners holds its p nodes at 1 near VDD, and no hit upsets it
+   after 10 ms or 1 s at typ or slow.
+3. At slow_cold and slow_0c the p nodes at 0 of the cell and of the variant rise past VDD/2
+   in the hold (section 2, item 4), to 0.71 to 0.87 V. With a stored 0, 500 and 1000 fC on
+   x0, x1 or p1 then upset either, and the stored 1 held in every run.
+4. Each row's largest charge error is 0.0144 % and no run has the wrong sense.
+
+## 8. Not covered
+
+1. Two-node strikes, and single hits on the storage nodes other than after a long hold: the
+   injection study.
 2. The p node above VDD after a long write (section 2, item 5) against the kit's voltage
    limits for the thin oxide.
 3. The cold drift of the p nodes at 0 (section 2, item 4) at corners other than sfc.
