@@ -516,6 +516,12 @@ is the item of its report that judges the finding.
      - None drawn yet. PMOS partners mend the schematic (study/partners.cdl).
      - Open (dimpl:spec:held_strike_upsets).
        test_strike_hold.py::test_floating_p_nodes_give_way_after_a_long_hold.
+   * - F2
+     - A hit that drives an x node at 1 below VSS empties a p node of dimpl_lattdice_1 until
+       leakage or the next write restores it, and a second hit then can flip the latch.
+     - medium
+     - None. The block transistors cause it. The README's row states it.
+     - README, section Cells.
 
 Figures
 -------

@@ -120,10 +120,17 @@ writes anything.
 
 ## Cells
 
+The cells are meant for the supply and temperature range of the sg13g2_stdcell views that
+they abut, 1.08 to 1.32 V and -40 to 125 C. Their Liberty views are characterised at two
+points of that range, typ (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C).
+dimpl_lattdice_1 fails in part of the range. Once it has held its bit for long at -40 C, a
+single hit upsets it, and at mos_ss and 1.08 V it does so at 0 C too (its NOTES.md,
+section 7).
+
 | cell | what it is | state |
 |---|---|---|
 | dimpl_latdice_1 | D latch, DICE storage | drawn by the compact generator, characterised at typ and slow, and routed in the block: every check of `signoff run signoff/dimpl.toml` passes. 12.00 x 3.78 um, 45.36 um2 (figure dimpl_latdice_1.area_um2), 1.47 times sg13g2_dlhq_1 (30.84 um2 in the kit's Liberty) |
-| dimpl_lattdice_1 | D latch, TDICE storage (the latch of F-DICE) | drawn by the same generator with storage TDICE, characterised at typ and slow, and routed in the block. Every check passes but arcs, whose setup, hold and pulse items (another definition, see design review C2) stand open in signoff/pending. 16.80 x 3.78 um, 63.50 um2 (figure dimpl_lattdice_1.area_um2), 2.06 times sg13g2_dlhq_1. Its floating p nodes and their static current are reported in doc/study/lattdice_risk.md. Its Liberty leakage is the settled DC state, not the current in hold after a write. After the shortest writes that the typical Liberty allows, it draws more than the goal of 1 uA at typ (signoff/pending). Once it has held its bit for long at slow, a single hit can flip it: after a 10 ms hold at slow 12 of 24 single hits upset it (signoff/pending, held_strike_upsets) |
+| dimpl_lattdice_1 | D latch, TDICE storage (the latch of F-DICE) | drawn by the same generator with storage TDICE, characterised at typ and slow, and routed in the block. Every check passes but arcs, whose setup, hold and pulse items (another definition, see design review C2) stand open in signoff/pending. 16.80 x 3.78 um, 63.50 um2 (figure dimpl_lattdice_1.area_um2), 2.06 times sg13g2_dlhq_1. Its floating p nodes and their static current are reported in doc/study/lattdice_risk.md. Its Liberty leakage is the settled DC state, not the current in hold after a write. After the shortest writes that the typical Liberty allows, it draws more than the goal of 1 uA at typ (signoff/pending). Once it has held its bit for long at slow, a single hit can flip it: after a 10 ms hold at slow 12 of 24 single hits upset it (signoff/pending, held_strike_upsets). A hit that drives an x node at 1 below VSS turns on the block transistor beside it, so the p node that it feeds can stay on the wrong side of VDD/2 until leakage or the next write restores it, and a second hit in that time can flip the latch where dimpl_latdice_1 would not |
 | dimpl_dfdice_1 | D flip-flop, DICE master and slave | planned |
 | dimpl_dftdice_1 | D flip-flop, F-DICE | planned |
 | dimpl_dftdice_2 | F-DICE, stronger Q | planned |
