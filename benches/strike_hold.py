@@ -27,13 +27,14 @@ import os
 import shutil
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parents[1]))
 import strike  # noqa: E402
+from dimpl import project  # noqa: E402
 
 HOLD_MS = 10.0
 T_OPEN_PS = 1000.0                  # GATE's rising 50 %
@@ -71,19 +72,13 @@ class Run:
     supply_na: float = 0.0
 
 
-def read_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise strike.StrikeError(f"no {path}")
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except tomllib.TOMLDecodeError as fault:
-        raise strike.StrikeError(f"{path}: {fault}") from None
+def description(cell):
+    return project.read_toml(Path("cells") / cell / f"{cell}.toml", strike.StrikeError,
+                             "cell description")
 
 
 def target(cell, netlist):
-    described = read_toml(Path("cells") / cell / f"{cell}.toml")
+    described = description(cell)
     storage = tuple(described.get("storage_nodes", ()))
     if not storage:
         raise strike.StrikeError(f"{cell} lists no storage nodes")
@@ -98,13 +93,13 @@ def target(cell, netlist):
 
 
 def library_targets(bench_cell=None, bench_netlist=None):
-    cells = read_toml(CONFIG).get("library", {}).get("cells", [])
-    if not cells:
-        raise strike.StrikeError(f"{CONFIG}: [library] lists no cells")
+    try:
+        cells = project.cells(CONFIG)
+    except project.ConfigError as error:
+        raise strike.StrikeError(str(error)) from None
     out = []
     for cell in cells:
-        described = read_toml(Path("cells") / cell / f"{cell}.toml")
-        if not described.get("storage_nodes"):
+        if not description(cell).get("storage_nodes"):
             continue
         netlist = bench_netlist if cell == bench_cell else f"build/extracted/{cell}.spice"
         out.append(target(cell, netlist))

@@ -341,7 +341,7 @@ def test_bench_command_strikes_the_nodes_its_diffusions_allow(tmp_path):
 
 def test_cell_without_a_description_is_refused(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(strike, "run_deck", no_run)
-    refused(capsys, standin_bench(monkeypatch, tmp_path), f"no cells/{CELL}/{CELL}.toml")
+    refused(capsys, standin_bench(monkeypatch, tmp_path), f"no cell description at cells/{CELL}/{CELL}.toml")
 
 
 def test_garbled_description_is_refused(tmp_path, monkeypatch, capsys):
@@ -357,22 +357,18 @@ def test_description_without_storage_nodes_is_refused(tmp_path, monkeypatch, cap
     refused(capsys, standin_bench(monkeypatch, tmp_path), f"{CELL} lists no storage nodes")
 
 
-def test_missing_netlist_is_refused(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("netlist, message", [
+    ("none.cdl", "no netlist {netlist} for {cell}"),
+    (str(ROOT / "tests/cases/strike_standin.cdl"), "{netlist}: no subcircuit {cell}"),
+], ids=["missing", "without the cell"])
+def test_netlist_missing_or_without_the_cell_is_refused(tmp_path, monkeypatch, capsys, netlist,
+                                                         message):
     describe(tmp_path, ["nb"])
     monkeypatch.setattr(strike, "run_deck", no_run)
-    missing = tmp_path / "none.cdl"
-    code = bench(monkeypatch, tmp_path, "--cell", CELL, "--netlist", str(missing), "--hold-ms",
+    netlist = tmp_path / netlist
+    code = bench(monkeypatch, tmp_path, "--cell", CELL, "--netlist", str(netlist), "--hold-ms",
                  SHORT_HOLD)
-    refused(capsys, code, f"no netlist {missing} for {CELL}")
-
-
-def test_netlist_without_the_cell_is_refused(tmp_path, monkeypatch, capsys):
-    describe(tmp_path, ["nb"])
-    monkeypatch.setattr(strike, "run_deck", no_run)
-    other = ROOT / "tests/cases/strike_standin.cdl"
-    code = bench(monkeypatch, tmp_path, "--cell", CELL, "--netlist", str(other), "--hold-ms",
-                 SHORT_HOLD)
-    refused(capsys, code, f"{other}: no subcircuit {CELL}")
+    refused(capsys, code, message.format(netlist=netlist, cell=CELL))
 
 
 @pytest.mark.parametrize("storage, clocks, node", [(["nb", "x9"], [], "x9"),
