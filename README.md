@@ -63,14 +63,17 @@ built yet, and the clock-strike row for dimpl_lattdice_1, which the bench does n
 
 `make views` copies the built views into views/ (the committed ones). CI never runs it.
 `bash .ci/run` installs what the build uses, then runs `make` and `make test`, as CI does. On a
-clean clone of commit c528fa1 with an empty HOME, run under `taskset -c 0,1` (2 cores), it took
-805.3 s of wall time:
+clean clone of commit b857679 with an empty HOME, run under `taskset -c 2,3` (2 cores) while
+another clean clone's .ci/run used two other cores, it took 1113.1 s of wall time:
 
 | step | wall seconds |
 |---|---|
-| install | 32.4 |
-| `make` | 598.6 |
-| `make test` | 174.3 |
+| install | 29.1 |
+| `make` | 482.9 |
+| `make test` | 601.1 |
+
+signoff's spec check, which runs the held-strike bench at typ and slow, took 432 s of that
+run.
 
 ## The dimpl command
 
