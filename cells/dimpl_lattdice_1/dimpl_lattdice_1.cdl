@@ -8,14 +8,14 @@ MNI0 db D VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 MNI1 db D VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 MPI0 db D VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
 MPI1 db D VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
-* clock driver a, for TG1, MC0, MB0, MB1, MD0 and MD1 only: gn0 = !GATE, gp0 = GATE
-MNA1 gn0 GATE VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MPA1 gn0 GATE VDD VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+* clock driver a, for TG1, MC0, MB0, MB1, MBP0, MBP1, MD0 and MD1 only: gn0 = !GATE, gp0 = GATE
+MNA1 gn0 GATE VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MPA1 gn0 GATE VDD VDD sg13_lv_pmos m=1 w=1.30u l=0.13u ng=1
 MNA2 gp0 gn0 VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MPA2 gp0 gn0 VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
-* clock driver b, for TG2, MC2, MB2, MB3, MD2 and MD3 only: gn2 = !GATE, gp2 = GATE
-MNB1 gn2 GATE VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MPB1 gn2 GATE VDD VDD sg13_lv_pmos m=1 w=1.04u l=0.13u ng=1
+* clock driver b, for TG2, MC2, MB2, MB3, MBP2, MBP3, MD2 and MD3 only: gn2 = !GATE, gp2 = GATE
+MNB1 gn2 GATE VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MPB1 gn2 GATE VDD VDD sg13_lv_pmos m=1 w=1.30u l=0.13u ng=1
 MNB2 gp2 gn2 VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MPB2 gp2 gn2 VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
 * TG1 writes db into x0, TG2 writes db into x2 (two same-polarity nodes)
@@ -45,9 +45,15 @@ MB0 x3 gp0 p0 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MB1 x0 gp0 p1 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MB2 x1 gp2 p2 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MB3 x2 gp2 p3 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+* PMOS partners of the block transistors: a p node at 1 is written to VDD, and in hold the
+* off current of MBPi holds it there as that of MBi holds a p node at 0
+MBP0 x3 gn0 p0 VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MBP1 x0 gn0 p1 VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MBP2 x1 gn2 p2 VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MBP3 x2 gn2 p3 VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
 * dummies: source and drain on pi, gated by the hold phase of the block transistor's driver.
-* Their channel and overlap take up the charge that the block transistor's turn-off pushes
-* onto pi, so a p node at 1 rises at the close instead of falling.
+* Their channel and overlap take up the charge that MBi's turn-off pushes onto pi, which
+* would leave a p node at 0 0.15 V below VSS at the close.
 MD0 p0 gn0 p0 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MD1 p1 gn0 p1 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MD2 p2 gn2 p2 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
