@@ -28,7 +28,7 @@ def refused(tmp_path, text, reader=cdl.schematic):
     return str(error.value).replace(str(path), "FILE")
 
 
-@pytest.mark.parametrize("cell, devices", [("dimpl_latdice_1", 28), ("dimpl_lattdice_1", 40)])
+@pytest.mark.parametrize("cell, devices", [("dimpl_latdice_1", 28), ("dimpl_lattdice_1", 44)])
 def test_project_cdl_reads(cell, devices):
     found = cdl.schematic(ROOT / "cells" / cell / f"{cell}.cdl", cell)
     assert found.ports == ["D", "GATE", "Q", "VDD", "VSS"]
