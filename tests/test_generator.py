@@ -390,30 +390,47 @@ def test_a_piece_boxed_in_fails():
 
 
 def cdl_devices(cell):
-    """{name: (drain, gate, source, width nm, model)} of a latch's CDL."""
+    """{name: (drain, gate, source, width nm, model, fingers)} of a latch's CDL."""
     found = {}
     for line in (ROOT / "cells" / cell / f"{cell}.cdl").read_text().splitlines():
         words = line.split()
         if words and words[0].startswith("M") and len(words) > 5:
             width = re.search(r"\bw=([0-9.]+)u", line)
-            found[words[0]] = (*words[1:4], round(float(width[1]) * 1000), words[5])
+            fingers = re.search(r"\bng=(\d+)", line)
+            found[words[0]] = (*words[1:4], round(float(width[1]) * 1000), words[5], int(fingers[1]))
     return found
 
 
 @pytest.mark.parametrize("cell, storage", [(LATCH, "DICE"), ("dimpl_lattdice_1", "TDICE")])
 def test_latch_source_places_every_schematic_device_once_at_its_size(cell, storage):
-    devices = {}
+    placed, devices = set(), {}
     for column in cells.latch(storage).columns:
         for side, device in (("pmos", column.p), ("nmos", column.n)):
             if device is not None:
-                assert device.name not in devices
-                devices[device.name] = (side, device)
+                assert device.name not in placed
+                placed.add(device.name)
+                # finger k of a CDL device of ng fingers is placed as NAME.k
+                devices.setdefault(device.name.split(".")[0], []).append((side, device))
     schematic = cdl_devices(cell)
     assert set(devices) == set(schematic)
-    for name, (side, device) in devices.items():
-        drain, gate, source, width, model = schematic[name]
-        assert model == f"sg13_lv_{side}", name
-        assert (device.gate, {device.drain, device.source}, device.w_nm) == (gate, {drain, source}, width), name
+    for name, fingers in devices.items():
+        drain, gate, source, width, model, count = schematic[name]
+        assert len(fingers) == count, name
+        names = sorted(device.name for _, device in fingers)
+        assert names == ([name] if count == 1 else [f"{name}.{k}" for k in range(1, count + 1)]), name
+        for side, device in fingers:
+            assert model == f"sg13_lv_{side}", name
+            assert (device.gate, {device.drain, device.source}) == (gate, {drain, source}), name
+        assert sum(device.w_nm for _, device in fingers) == width, name
+
+
+def test_stage_one_pmos_of_tdice_is_wider_than_its_row():
+    # the reason MPA1 and MPB1 are drawn in two fingers
+    widest = place.p_top() - place.p_bottom_limit()
+    schematic = cdl_devices("dimpl_lattdice_1")
+    for name in cells.FINGERS["TDICE"]:
+        assert schematic[name][3] > widest
+        assert schematic[name][3] // schematic[name][5] <= widest
 
 
 def test_an_unknown_latch_storage_fails():

@@ -24,13 +24,15 @@ def latch_devices(storage):
     db into x0 and x2, the pull-downs of x0..x3 with the cut devices MC0 and MC2 that open
     them while x0 and x2 are written, and the output inverter (Q = !x0). DICE pulls xi up by
     one PMOS gated by x(i-1). TDICE pulls xi up by two PMOS in series gated by pi, which the
-    block transistor MBi joins to x(i-1) while GATE=1, with a dummy MDi on pi."""
+    block transistor MBi and its PMOS partner MBPi join to x(i-1) while GATE=1, with a dummy
+    MDi on pi."""
     if storage not in STORAGES:
         raise ValueError(f"latch storage {storage!r} is none of {', '.join(STORAGES)}")
-    # The TDICE clock drivers also carry the block transistors, the dummies and longer wires.
-    # Widths (NMOS, PMOS) of stage 1 and stage 2 of driver a, then of driver b.
+    # The TDICE clock drivers also carry the block transistors, their PMOS partners, the
+    # dummies and longer wires. Widths (NMOS, PMOS) of stage 1 and stage 2 of driver a, then
+    # of driver b.
     a1, a2, b1, b2 = {"DICE": ((500, 640), (500, 640), (500, 800), (500, 640)),
-                      "TDICE": ((500, 1000), (500, 800), (500, 1040), (500, 800))}[storage]
+                      "TDICE": ((640, 1300), (500, 800), (640, 1300), (500, 800))}[storage]
     d = {
         "MNI0": ("db", "D", "VSS", 640), "MNI1": ("db", "D", "VSS", 640),
         "MPI0": ("db", "D", "VDD", 420), "MPI1": ("db", "D", "VDD", 420),
@@ -54,8 +56,18 @@ def latch_devices(storage):
         d[f"MP{i}A"] = (f"u{i}", f"p{i}", "VDD", 420)
         d[f"MP{i}B"] = (f"x{i}", f"p{i}", f"u{i}", 420)
         d[f"MB{i}"] = (before, gp, f"p{i}", 500)
+        d[f"MBP{i}"] = (before, gn, f"p{i}", 420)
         d[f"MD{i}"] = (f"p{i}", gn, f"p{i}", 500)
+    for name, count in FINGERS[storage].items():
+        drain, gate, source, width = d.pop(name)
+        for finger in range(1, count + 1):
+            d[f"{name}.{finger}"] = (drain, gate, source, width // count)
     return {name: Device(name, *nets) for name, nets in d.items()}
+
+
+# Devices drawn in more than one finger, as the CDL's ng gives them; finger k of MPA1 is
+# placed as MPA1.k. The TDICE stage-1 PMOS (1.30 um) is wider than the PMOS row (1.24 um).
+FINGERS = {"DICE": {}, "TDICE": {"MPA1": 2, "MPB1": 2}}
 
 
 # (PMOS, NMOS) columns, left to right. The empty end columns leave the channel free for the Q
@@ -68,26 +80,29 @@ ORDERS = {
         ("MPB2", "MNB2"), ("MTP2", "MTN2"), ("MP2", "MN1"), ("MP1", "MN0"), (None, "MC0"), ("MTP1", "MTN1"),
         ("MPA2", "MNA2"), ("MPA1", "MNA1"), ("MPB1", "MNB1"), ("MPI0", "MNI1"), ("MPI1", "MNI0"), (None, None),
     ],
-    # Each dummy's p node ends a diffusion, so the NMOS row breaks after MD0..MD3. Units of
-    # one pull-down and the next block transistor (x3 and p0, x0 and p1, x1 and p2, x2 and p3)
-    # alternate between the two stored bits' sensitive sets, and the stack over each unit
-    # pulls up the next unit's x node. TG1 and TG2 each sit with one input-inverter finger
-    # beside the unit they write.
+    # Few orders of this cell route, and this one was found by a search that scored orders on
+    # width, the length of the clock nets, the nets crossing each column and the length that
+    # a p node runs beside D, db or GATE, which kick a floating p node in hold. Both first
+    # clock stages stand in the middle beside the output inverter, so GATE is short, and each
+    # driver's loads lie on its own side: MB0, MB1, MBP0, MBP1, MC0 and TG1 on the left, MB2,
+    # MB3, MBP2, MBP3, MC2 and TG2 on the right. MBP1, MBP2 and MBP3 stand over their dummies
+    # on one gn line and share x(i-1) with MTP1, MP1B and MTP2; MBP0's diffusion stands alone.
+    # The input inverter is at the right end, beside the D pin.
     "TDICE": [
-        (None, None), ("MPA1", "MNA1"), ("MPA2", "MNA2"),
-        ("MPQ", "MNQ"), ("MP0A", "MN3"), ("MP0B", "MB0"), (None, "MD0"),
-        ("MTP1", "MTN1"), ("MPI0", "MNI0"), (None, "MN0"), (None, "MC0"), ("MP1A", "MB1"), ("MP1B", "MD1"),
-        (None, "MN1"), ("MP2A", "MB2"), ("MP2B", "MD2"),
-        ("MTP2", "MTN2"), ("MPI1", "MNI1"), (None, "MN2"), (None, "MC2"), ("MP3A", "MB3"), ("MP3B", "MD3"),
-        ("MPB1", "MNB1"), ("MPB2", "MNB2"), (None, None),
+        (None, None), ("MP0A", "MD0"), ("MP0B", "MB0"), (None, "MN3"), ("MPA2", "MN0"), (None, "MC0"),
+        ("MBP0", "MTN1"), ("MTP1", "MB1"), ("MBP1", "MD1"), ("MPQ", "MNA2"), ("MPA1.1", "MNQ"),
+        ("MPA1.2", None), ("MPB1.2", "MNA1"), ("MPB1.1", "MNB1"), ("MP1A", None), ("MP1B", "MB2"),
+        ("MBP2", "MD2"), ("MP2B", "MN1"), ("MP2A", "MN2"), ("MP3A", "MC2"), ("MP3B", "MTN2"), ("MBP3", "MD3"),
+        ("MTP2", "MB3"), ("MPB2", "MNB2"), ("MPI0", "MNI1"), ("MPI1", "MNI0"), (None, None),
     ],
 }
 
-# TDICE has eight split gate columns, whose two gate contacts fill the channel. Dearer
-# GatPoly keeps poly wires out of it, and cheaper Metal2 along the row lets the long nets
-# (x3 from MB0 to MP3B, GATE from driver a to driver b) pass over it. At route.COST the
-# negotiation does not settle.
-PRICES = {"DICE": None, "TDICE": {("GatPoly", 1): 6.0, ("GatPoly", 2): 6.0, ("Metal2", 1): 4.0}}
+# TDICE has thirteen split gate columns, whose two gate contacts fill the channel. Dearer
+# GatPoly keeps poly wires out of it, and cheaper Metal2 along the row and Via1 let the long
+# nets (x1 and x3 across the middle, db from TG1 to the input inverter) pass over it. At
+# route.COST the negotiation does not settle, and neither does it at GatPoly 6, at Metal2 1.5
+# or 2.5 along the row or at Via1 12 with the other prices as here.
+PRICES = {"DICE": None, "TDICE": {("GatPoly", 1): 7.0, ("GatPoly", 2): 7.0, ("Metal2", 1): 2.0, "via": 8.0}}
 
 
 def latch(storage):
