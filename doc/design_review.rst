@@ -228,14 +228,12 @@ is the item of its report that judges the finding.
        typical Liberty allows leaves dimpl_lattdice_1 drawing more than 1 uA at the end of a
        1 us hold, and the Liberty's leakage, the settled DC state, does not show it.
      - medium
-     - None in the cell yet. The study gives the current against the write length at typ and
-       slow, the cell's note and the README say that the Liberty leakage is the settled state,
-       and the miss stands in signoff/pending. The pulse width keeps the settle criterion.
+     - The PMOS partners of F1 write a p node at 1 to VDD. After the shortest writes that the
+       typical Liberty allows the cell draws 0.39 to 0.44 nA at typ.
      - The runs lattdice_hold_write_typ_ext_* and lattdice_hold_write_slow_ext_* of the deck
        benches/lattdice_hold_write.sp on the extracted netlist, in "dimpl_lattdice_1: the
        floating p nodes in hold, extracted", section "Supply current after a short write".
-       test_sim_hold_write.py::test_cell_meets_goal_after_a_half_nanosecond_write_at_typ is a
-       listed miss. Open (brief:study:lattdice_hold_current).
+       test_sim_hold_write.py::test_cell_meets_goal_after_a_half_nanosecond_write_at_typ.
    * - C1
      - One clock driver feeding both transmission gates: one hit on gn or gp opens both,
        writes x0 and x2 together, and the latch flips.
@@ -504,17 +502,17 @@ is the item of its report that judges the finding.
        protection is gone though the bit holds. The settle criterion holds each p node within
        10 % of VDD of its long-margin level, not on its side of VDD/2.
      - high
-     - None yet. The criterion or the cell must change, and either moves the Liberty.
-     - The runs lattdice_hold_write_slow_ext_write_one_0p711n_write_zero_0p486n and
-       lattdice_hold_write_slow_ext_write_0p5n print fails = 1 and fails = 3 ("dimpl_lattdice_1:
-       the floating p nodes in hold, extracted", section "Supply current after a short write").
-       Open (brief:study:lattdice_short_write_p_node).
+     - The PMOS partners of F1. After the shortest writes that the slow Liberty allows every p
+       node at 1 ends the 1 us hold at 1.049 V or above.
+     - The runs lattdice_hold_write_slow_ext_write_one_1p059n_write_zero_0p794n and the two
+       other shortest legal writes print fails = 0 ("dimpl_lattdice_1: the floating p nodes in
+       hold, extracted", section "Supply current after a short write").
    * - F1
      - After a 10 ms hold at slow, dimpl_lattdice_1's p nodes at 1 leak to 0.31 V, and 12 of
        24 single hits upset it.
      - high
-     - None drawn yet. PMOS partners mend the schematic (study/partners.cdl).
-     - Open (dimpl:spec:held_strike_upsets).
+     - PMOS partners MBP0 to MBP3 beside the block transistors hold the p nodes.
+     - signoff run, row held_strike_upsets.
        test_strike_hold.py::test_floating_p_nodes_give_way_after_a_long_hold.
    * - F2
      - A hit that drives an x node at 1 below VSS empties a p node of dimpl_lattdice_1 until

@@ -25,7 +25,6 @@ STANDIN = ROOT / "tests/cases/strike_hold_standin.cdl"
 LATDICE = ROOT / "cells/dimpl_latdice_1/dimpl_latdice_1.cdl"
 LATTDICE = ROOT / "cells/dimpl_lattdice_1/dimpl_lattdice_1.cdl"
 FLOATING_P = ROOT / "tests/cases/lattdice_floating_p.cdl"
-PARTNERS = ROOT / "cells/dimpl_lattdice_1/study/partners.cdl"
 FIGURE_LINE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+0-9.eE]+")
 DECK_FOLDER = re.compile(r"^d([01])_(?:hold|(\w+)_([0-9.]+)fc)$")
 VDD = 1.2                         # typ
@@ -559,10 +558,8 @@ REPAIRED = LATTDICE.read_text() != FLOATING_P.read_text().split("\n", 1)[1]
 
 @pytest.mark.parametrize("netlist, upset", [
     pytest.param(FLOATING_P, 1, id="a881df8"),
-    pytest.param(PARTNERS, 0, id="partners"),
     pytest.param(LATTDICE, 0, id="cell", marks=pytest.mark.xfail(
-        not REPAIRED, strict=True, reason="the cell's schematic is still that of a881df8: the "
-        "repair, study/partners.cdl, is not drawn yet (design review F1)")),
+        not REPAIRED, strict=True, reason="the cell's schematic is still that of a881df8")),
 ])
 def test_floating_p_nodes_give_way_after_a_long_hold(tmp_path, monkeypatch, netlist, upset):
     """Stored 0, 10 ms with GATE low at slow, then one 1000 fC hit on x2, which sits at 1."""

@@ -28,11 +28,11 @@ module dimpl_lattdice_1 (Q, D, GATE);
   buf (Q, stored);
 
   specify
-    (D => Q) = (0.122577, 0.217201);
-    (posedge GATE => (Q +: D)) = (0.207284, 0.261008);
-    $setuphold (negedge GATE, posedge D, 0.450047, -0.00765625, notifier, , , delayed_GATE, delayed_D);
-    $setuphold (negedge GATE, negedge D, 0.320215, 0.0308125, notifier, , , delayed_GATE, delayed_D);
-    $width (posedge GATE, 0.493406, 0, notifier);
+    (D => Q) = (0.155019, 0.25645);
+    (posedge GATE => (Q +: D)) = (0.232862, 0.298238);
+    $setuphold (negedge GATE, posedge D, 0.637582, -0.0172734, notifier, , , delayed_GATE, delayed_D);
+    $setuphold (negedge GATE, negedge D, 0.483707, 0.0260039, notifier, , , delayed_GATE, delayed_D);
+    $width (posedge GATE, 0.70635, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

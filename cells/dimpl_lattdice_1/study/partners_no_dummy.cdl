@@ -1,5 +1,5 @@
 * Study variant of dimpl_lattdice_1 (NOTES.md, section 5), not a cell of the library.
-* It is the study variant partners.cdl without the dummies MD0..MD3.
+* It is the cell's CDL without the dummies MD0..MD3.
 .SUBCKT dimpl_lattdice_1 D GATE Q VDD VSS
 *.PININFO D:I GATE:I Q:O VDD:B VSS:B
 * input inverter: db = !D, two fingers each side of one db drain
@@ -9,12 +9,12 @@ MPI0 db D VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
 MPI1 db D VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
 * clock driver a, for TG1, MC0, MB0, MB1, MBP0 and MBP1 only: gn0 = !GATE, gp0 = GATE
 MNA1 gn0 GATE VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-MPA1 gn0 GATE VDD VDD sg13_lv_pmos m=1 w=1.30u l=0.13u ng=1
+MPA1 gn0 GATE VDD VDD sg13_lv_pmos m=1 w=1.30u l=0.13u ng=2
 MNA2 gp0 gn0 VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MPA2 gp0 gn0 VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
 * clock driver b, for TG2, MC2, MB2, MB3, MBP2 and MBP3 only: gn2 = !GATE, gp2 = GATE
 MNB1 gn2 GATE VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-MPB1 gn2 GATE VDD VDD sg13_lv_pmos m=1 w=1.30u l=0.13u ng=1
+MPB1 gn2 GATE VDD VDD sg13_lv_pmos m=1 w=1.30u l=0.13u ng=2
 MNB2 gp2 gn2 VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MPB2 gp2 gn2 VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
 * TG1 writes db into x0, TG2 writes db into x2 (two same-polarity nodes)

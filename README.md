@@ -54,8 +54,7 @@ The last line that `signoff run` prints is the verdict:
 
 `make test` ends SIGNOFF OPEN today, as in the CI run below. The items that fail are the area
 goals of the two flip-flops that have no layout yet, the clock-strike row clock_strike_latent,
-whose bench prints no latent runs yet, the row held_strike_upsets, which dimpl_lattdice_1
-fails at slow after a long hold, and the setup, hold and pulse-width arcs of
+whose bench prints no latent runs yet, and the setup, hold and pulse-width arcs of
 dimpl_lattdice_1 at both corners. These arcs stand in signoff/pending as tool rows, since
 signoff judges them on Q alone and dimpl_lattdice_1 also holds its settle nodes (design review
 C2). signoff/pending also holds the cells, views, studies and faults of the plan that are not
@@ -133,7 +132,7 @@ section 7).
 | cell | what it is | state |
 |---|---|---|
 | dimpl_latdice_1 | D latch, DICE storage | drawn by the compact generator, characterised at typ and slow, and routed in the block: every check of `signoff run signoff/dimpl.toml` passes. 12.00 x 3.78 um, 45.36 um2 (figure dimpl_latdice_1.area_um2), 1.47 times sg13g2_dlhq_1 (30.84 um2 in the kit's Liberty) |
-| dimpl_lattdice_1 | D latch, TDICE storage (the latch of F-DICE) | drawn by the same generator with storage TDICE, characterised at typ and slow, and routed in the block. Every check passes but arcs, whose setup, hold and pulse items (another definition, see design review C2) stand open in signoff/pending. 16.80 x 3.78 um, 63.50 um2 (figure dimpl_lattdice_1.area_um2), 2.06 times sg13g2_dlhq_1. Its floating p nodes and their static current are reported in doc/study/lattdice_risk.md. Its Liberty leakage is the settled DC state, not the current in hold after a write. After the shortest writes that the typical Liberty allows, it draws more than the goal of 1 uA at typ (signoff/pending). Once it has held its bit for long at slow, a single hit can flip it: after a 10 ms hold at slow 12 of 24 single hits upset it (signoff/pending, held_strike_upsets). A hit that drives an x node at 1 below VSS turns on the block transistor beside it, so the p node that it feeds can stay on the wrong side of VDD/2 until leakage or the next write restores it, and a second hit in that time can flip the latch where dimpl_latdice_1 would not |
+| dimpl_lattdice_1 | D latch, TDICE storage (the latch of F-DICE) | drawn by the same generator with storage TDICE, characterised at typ and slow, and routed in the block. Every check passes but arcs, whose setup, hold and pulse items (another definition, see design review C2) stand open in signoff/pending. 17.28 x 3.78 um, 65.32 um2 (figure dimpl_lattdice_1.area_um2), 2.12 times sg13g2_dlhq_1. PMOS partners beside its block transistors write a p node at 1 to VDD and hold it there, so at typ and slow no single hit upsets it after a long hold, and it draws about the leakage of dimpl_latdice_1 in hold. Its floating p nodes are reported in doc/study/lattdice_risk.md. A hit that drives an x node at 1 below VSS turns on the block transistor beside it, so the p node that it feeds can stay on the wrong side of VDD/2 until leakage or the next write restores it, and a second hit in that time can flip the latch where dimpl_latdice_1 would not |
 | dimpl_dfdice_1 | D flip-flop, DICE master and slave | planned |
 | dimpl_dftdice_1 | D flip-flop, F-DICE | planned |
 | dimpl_dftdice_2 | F-DICE, stronger Q | planned |
