@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dimpl import build, project, spacing
+from dimpl import build, cdl, project, spacing
 from dimpl import template as row
 from dimpl.pcells import cells, finish, library, place, route
 from dimpl.pcells import rules as r
@@ -391,14 +391,9 @@ def test_a_piece_boxed_in_fails():
 
 def cdl_devices(cell):
     """{name: (drain, gate, source, width nm, model, fingers)} of a latch's CDL."""
-    found = {}
-    for line in (ROOT / "cells" / cell / f"{cell}.cdl").read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("M") and len(words) > 5:
-            width = re.search(r"\bw=([0-9.]+)u", line)
-            fingers = re.search(r"\bng=(\d+)", line)
-            found[words[0]] = (*words[1:4], round(float(width[1]) * 1000), words[5], int(fingers[1]))
-    return found
+    found = cdl.schematic(ROOT / "cells" / cell / f"{cell}.cdl", cell)
+    return {d.name: (d.drain, d.gate, d.source, round(d.w_um * 1000), d.model, d.ng)
+            for d in found.devices}
 
 
 @pytest.mark.parametrize("cell, storage", [(LATCH, "DICE"), ("dimpl_lattdice_1", "TDICE")])
